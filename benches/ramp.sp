@@ -1,0 +1,26 @@
+coiboot slow ramp
+
+.option num_threads=1
+.include spice/coiboot_analog.spice
+.include spice/coiboot.spice
+.include benches/lib/converter.spice
+.model coiboot_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/coiboot_sar.vvp"]
+
+* INPUT
+* 0.02 to 1.48 V over 33 conversions, from 50 ohm.
+vvin vin_source 0 pwl(0 0.02 33.5u 1.48)
+rvin vin_source vin 50
+
+.save v(vin) v(xdut.xanalog.trk_e) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5)
++ v(code4) v(code3) v(code2) v(code1) v(code0)
+.tran 1n 33.5u
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+linearize v(vin) v(xdut.xanalog.trk_e) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata ramp.txt v(vin) v(xdut.xanalog.trk_e) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
+.end

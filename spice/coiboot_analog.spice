@@ -1,0 +1,67 @@
+.subckt coiboot_analog vin vref vcm clk sample park cmp_en
++ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 cmp_out vdda vssa
+
+* SAMPLING SWITCH
+xsampler vin b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd trk trk_b hold pwell vdda vssa sampler
+
+* p-well to deep n-well junction, 60 x 12 um well
+dwell pwell vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=720 perim=144
+
+* CAPACITOR ARRAY
+xcdac b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd top vcm trk_e vdda vssa cdac
+
+* BOTTOM-PLATE DRIVERS
+xdrv9 dac9 drv_en park_d b9 vref vdda vssa cdac_driver
+xdrv8 dac8 drv_en park_d b8 vref vdda vssa cdac_driver
+xdrv7 dac7 drv_en park_d b7 vref vdda vssa cdac_driver
+xdrv6 dac6 drv_en park_d b6 vref vdda vssa cdac_driver
+xdrv5 dac5 drv_en park_d b5 vref vdda vssa cdac_driver
+xdrv4 dac4 drv_en park_d b4 vref vdda vssa cdac_driver
+xdrv3 dac3 drv_en park_d b3 vref vdda vssa cdac_driver
+xdrv2 dac2 drv_en park_d b2 vref vdda vssa cdac_driver
+xdrv1 dac1 drv_en park_d b1 vref vdda vssa cdac_driver
+xdrv0 dac0 drv_en park_d b0 vref vdda vssa cdac_driver
+xdrvd vssa drv_en park_d bd vref vdda vssa cdac_driver
+
+* COMPARATOR
+xcmp top vcm cmp_clk cmp_out vdda vssa comparator
+
+* PHASES
+xphase clk sample park cmp_en trk_e trk trk_b hold drv_en park_d cmp_clk vdda vssa phase_gen
+
+* VCM DECOUPLING
+* Eleven 30 x 30 um plates keep at least 16 pF at the low capacitance corner (1.78 fF/um2).
+xcvcm1 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvcm2 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvcm3 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvcm4 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvcm5 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvcm6 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvcm7 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvcm8 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvcm9 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvcm10 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvcm11 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ESTIMATED WIRE LOADS
+* Metal 2 and 3 at about 0.1 fF/um over field, lengths from the floor plan.
+cw_top top vssa 15f
+cw_vcm vcm vssa 10f
+cw_vin vin vssa 30f
+cw_b9 b9 vssa 12f
+cw_b8 b8 vssa 8f
+cw_b7 b7 vssa 6f
+cw_b6 b6 vssa 5f
+cw_b5 b5 vssa 4f
+cw_b4 b4 vssa 4f
+cw_b3 b3 vssa 3f
+cw_b2 b2 vssa 3f
+cw_b1 b1 vssa 3f
+cw_b0 b0 vssa 3f
+cw_bd bd vssa 3f
+cw_clk cmp_clk vssa 10f
+cw_trke trk_e vssa 10f
+cw_drven drv_en vssa 30f
+cw_parkd park_d vssa 30f
+
+.ends coiboot_analog
