@@ -1,0 +1,74 @@
+cmp_noise: comparator input-referred noise, an estimate from .noise
+
+* ngspice has no periodic noise analysis and its devices are silent in
+* transient, so the noise of this clocked circuit is an estimate. We bias the
+* StrongARM at its metastable point with clk held high and the inputs equal,
+* where every device that shapes the decision conducts, and read the input-
+* referred density from .noise. The decision integrates that density for the
+* integration time T (from clk rising to the outputs' common mode falling by
+* 0.45 V, about one pfet threshold, when regeneration takes over), which is a
+* noise bandwidth of 1/(2 T). Flicker noise below 1 kHz moves the offset
+* between conversions and is not counted here.
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+
+* INPUTS
+vcm vcm_src 0 {vcm}
+rcm vcm_src inn 1k
+xcm1 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm2 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm3 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm4 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm5 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm6 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm7 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm8 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm9 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm10 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+vinp inp inn dc 0 ac 1
+
+* CLOCK
+* The operating point for .noise takes the dc value (clk high), the transient
+* takes the edge at 5 ns.
+vclk clk_src 0 dc {vdd} pwl(0 0 5n 0 5.1n {vdd})
+xbc1 clk_src vssa vssa vdda vdda clk_buf sky130_fd_sc_hd__buf_1
+xbc2 clk_buf vssa vssa vdda vdda clk sky130_fd_sc_hd__buf_4
+xwclk clk vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* COMPARATOR AND NEXT STAGE
+xdut inp inn clk out vdda vssa comparator
+xwout out vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xload out vssa vssa vdda vdda load_out sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+save v(vdda) v(clk) v(xdut.outp) v(xdut.outn)
+
+* INTEGRATION TIME
+tran 5p 10n
+let cm = (v(xdut.outp) + v(xdut.outn)) / 2
+let vhalf = v(vdda)[0] / 2
+let vcross = v(vdda)[0] - 0.45
+meas tran tclk when v(clk)=vhalf rise=1
+meas tran tcm when cm=vcross fall=1
+let tint = tcm - tclk
+let fnb = 1 / (2 * tint)
+set fnb = "$&fnb"
+
+* METASTABLE POINT
+op
+let vsplit = abs(v(xdut.outp) - v(xdut.outn))
+echo "metastable_split = $&vsplit"
+
+* NOISE
+noise v(xdut.outp, xdut.outn) vinp dec 50 1e3 $fnb
+setplot noise2
+let noise_mv_rms = inoise_total * 1e3
+let tint_ns = tran1.tint * 1e9
+echo "tint_ns = $&tint_ns"
+echo "noise_mv_rms = $&noise_mv_rms"
+.endc
+
+.end

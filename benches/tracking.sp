@@ -1,0 +1,44 @@
+coiboot tracking after full-scale steps
+
+.option num_threads=1
+.include spice/coiboot_analog.spice
+.include spice/coiboot.spice
+.include benches/lib/converter.spice
+.model coiboot_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/coiboot_sar.vvp"]
+.csparam half={vdd/2}
+
+* INPUT
+* Steps as each track starts: 0.05 V, up to 1.45 V, down to 0.05 V.
+vvin vin_source 0 pwl(0 0.05 1.2085u 0.05 1.2095u 1.45 2.2085u 1.45 2.2095u 0.05)
+rvin vin_source vin 50
+
+.save v(vin) v(vcm) v(xdut.xanalog.trk_e) v(xdut.xanalog.top)
++ v(xdut.xanalog.b9) v(xdut.xanalog.b8) v(xdut.xanalog.b7) v(xdut.xanalog.b6) v(xdut.xanalog.b5) v(xdut.xanalog.b4)
++ v(xdut.xanalog.b3) v(xdut.xanalog.b2) v(xdut.xanalog.b1) v(xdut.xanalog.b0) v(xdut.xanalog.bd)
+.tran 1n 2.6u
+
+.control
+run
+let top_worst = 0
+let finger_worst = 0
+let step = 2
+while step <= 3
+  meas tran instant when v(xdut.xanalog.trk_e)=$&half fall=$&step
+  meas tran top_error find v(xdut.xanalog.top,vcm) at=$&instant
+  if abs(top_error) > top_worst
+    let top_worst = abs(top_error)
+  end
+  foreach plate b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd
+    meas tran finger_error find v(xdut.xanalog.$plate,vin) at=$&instant
+    if abs(finger_error) > finger_worst
+      let finger_worst = abs(finger_error)
+    end
+  end
+  let step = step + 1
+end
+let top_error_mv = top_worst * 1e3
+let finger_error_mv = finger_worst * 1e3
+echo "top_error_mv = $&top_error_mv"
+echo "finger_error_mv = $&finger_error_mv"
+.endc
+.end
