@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := sampler cdac cdac_driver comparator phase_gen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic clean
+.PHONY: all netlists logic clean setup test ramp signoff generate
 
 all: netlists logic
 
@@ -26,3 +26,28 @@ logic: build/rtl/coiboot_sar.vvp
 build/rtl/coiboot_sar.vvp: rtl/coiboot_sar.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# SET-UP, TESTS AND THE MAIN JOB
+setup:
+	@bash tools/setup.sh
+
+test: setup
+	tclsh tests/all.tcl
+
+ramp: setup all
+	signoff sim signoff/coiboot.toml ramp --corner tt
+
+signoff: setup all
+	signoff run signoff/coiboot.toml
+
+# GENERATED SOURCES
+# The sampler testbenches read the sampler's netlist, so they come after it.
+generate:
+	tclsh xschem/cdac_gen.tcl
+	python3 tools/gen/comparator.py
+	python3 tools/gen/phase_gen.py
+	python3 tools/gen/phases_bench.py
+	python3 tools/gen/sampler/schematic.py xschem/sampler.sch
+	$(MAKE) build/xschem/sampler.spice
+	python3 tools/gen/sampler/ron_bench.py
+	python3 tools/gen/sampler/sampler_bench.py

@@ -1,14 +1,17 @@
 cmp_noise: comparator input-referred noise, an estimate from .noise
 
 * ngspice has no periodic noise analysis and its devices are silent in
-* transient, so the noise of this clocked circuit is an estimate. We bias the
-* StrongARM at its metastable point with clk held high and the inputs equal,
-* where every device that shapes the decision conducts, and read the input-
-* referred density from .noise. The decision integrates that density for the
-* integration time T (from clk rising to the outputs' common mode falling by
-* 0.45 V, about one pfet threshold, when regeneration takes over), which is a
-* noise bandwidth of 1/(2 T). Flicker noise below 1 kHz moves the offset
-* between conversions and is not counted here.
+* transient, so the noise of this clocked circuit is an estimate from .noise
+* at a linearised integration-phase operating point. With clk held high, two
+* noiseless 100 ohm resistors hold the latch outputs near vdda, so the input
+* pair, its tail and the latch nfets conduct as they do while the outputs
+* discharge, and the latch cannot regenerate. The decision integrates the
+* input-referred density for the integration time T, from clk rising to the
+* outputs' common mode falling by 0.45 V (about one pfet threshold, where
+* regeneration takes over), which is a noise bandwidth of 1/(2 T) read from a
+* transient of the same circuit. The estimate leaves out the latch's own noise
+* after regeneration starts, which the integration gain divides down, and
+* flicker noise below 1 kHz, which moves the offset between conversions.
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -37,6 +40,11 @@ xbc1 clk_src vssa vssa vdda vdda clk_buf sky130_fd_sc_hd__buf_1
 xbc2 clk_buf vssa vssa vdda vdda clk sky130_fd_sc_hd__buf_4
 xwclk clk vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
+* INTEGRATION BIAS
+.param rhold=1e12
+rholdp vdda xdut.outp {rhold} noisy=0
+rholdn vdda xdut.outn {rhold} noisy=0
+
 * COMPARATOR AND NEXT STAGE
 xdut inp inn clk out vdda vssa comparator
 xwout out vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -47,7 +55,7 @@ set num_threads=1
 save v(vdda) v(clk) v(xdut.outp) v(xdut.outn)
 
 * INTEGRATION TIME
-tran 5p 10n
+tran 5p 25n
 let cm = (v(xdut.outp) + v(xdut.outn)) / 2
 let vhalf = v(vdda)[0] / 2
 let vcross = v(vdda)[0] - 0.45
@@ -57,14 +65,11 @@ let tint = tcm - tclk
 let fnb = 1 / (2 * tint)
 set fnb = "$&fnb"
 
-* METASTABLE POINT
-op
-let vsplit = abs(v(xdut.outp) - v(xdut.outn))
-echo "metastable_split = $&vsplit"
-
-* NOISE
+* INTEGRATION NOISE
+save all
+alterparam rhold = 100
+reset
 noise v(xdut.outp, xdut.outn) vinp dec 50 1e3 $fnb
-setplot noise2
 let noise_mv_rms = inoise_total * 1e3
 let tint_ns = tran1.tint * 1e9
 echo "tint_ns = $&tint_ns"

@@ -4,24 +4,27 @@
 * SAMPLING SWITCH
 xsampler vin b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd trk trk_b hold pwell vdda vssa sampler
 
-* p-well to deep n-well junction, 60 x 12 um well
-dwell pwell vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=720 perim=144
+* P-WELL JUNCTION
+* The kit's diode_pw2dn stalls ngspice's time step in transient, so the
+* junction of the 60 x 12 um well (720 um2, 144 um) is carried by a MIM of its
+* zero-bias capacitance, about 320 fF. Its bias is checked in the stress bench.
+xcwell pwell vdda sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 
 * CAPACITOR ARRAY
 xcdac b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd top vcm trk_e vdda vssa cdac
 
 * BOTTOM-PLATE DRIVERS
-xdrv9 dac9 drv_en park_d b9 vref vdda vssa cdac_driver
-xdrv8 dac8 drv_en park_d b8 vref vdda vssa cdac_driver
-xdrv7 dac7 drv_en park_d b7 vref vdda vssa cdac_driver
-xdrv6 dac6 drv_en park_d b6 vref vdda vssa cdac_driver
-xdrv5 dac5 drv_en park_d b5 vref vdda vssa cdac_driver
-xdrv4 dac4 drv_en park_d b4 vref vdda vssa cdac_driver
-xdrv3 dac3 drv_en park_d b3 vref vdda vssa cdac_driver
-xdrv2 dac2 drv_en park_d b2 vref vdda vssa cdac_driver
-xdrv1 dac1 drv_en park_d b1 vref vdda vssa cdac_driver
-xdrv0 dac0 drv_en park_d b0 vref vdda vssa cdac_driver
-xdrvd vssa drv_en park_d bd vref vdda vssa cdac_driver
+xdrv9 dac9 drv_en park_d b9 vref vdda vssa cdac_driver units=512
+xdrv8 dac8 drv_en park_d b8 vref vdda vssa cdac_driver units=256
+xdrv7 dac7 drv_en park_d b7 vref vdda vssa cdac_driver units=128
+xdrv6 dac6 drv_en park_d b6 vref vdda vssa cdac_driver units=64
+xdrv5 dac5 drv_en park_d b5 vref vdda vssa cdac_driver units=32
+xdrv4 dac4 drv_en park_d b4 vref vdda vssa cdac_driver units=16
+xdrv3 dac3 drv_en park_d b3 vref vdda vssa cdac_driver units=8
+xdrv2 dac2 drv_en park_d b2 vref vdda vssa cdac_driver units=4
+xdrv1 dac1 drv_en park_d b1 vref vdda vssa cdac_driver units=2
+xdrv0 dac0 drv_en park_d b0 vref vdda vssa cdac_driver units=1
+xdrvd vssa drv_en park_d bd vref vdda vssa cdac_driver units=1
 
 * COMPARATOR
 xcmp top vcm cmp_clk cmp_out vdda vssa comparator
@@ -45,20 +48,9 @@ xcvcm11 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ESTIMATED WIRE LOADS
 * Metal 2 and 3 at about 0.1 fF/um over field, lengths from the floor plan.
-cw_top top vssa 15f
+* The array's top and bottom plates carry their own in the cdac schematic.
 cw_vcm vcm vssa 10f
 cw_vin vin vssa 30f
-cw_b9 b9 vssa 12f
-cw_b8 b8 vssa 8f
-cw_b7 b7 vssa 6f
-cw_b6 b6 vssa 5f
-cw_b5 b5 vssa 4f
-cw_b4 b4 vssa 4f
-cw_b3 b3 vssa 3f
-cw_b2 b2 vssa 3f
-cw_b1 b1 vssa 3f
-cw_b0 b0 vssa 3f
-cw_bd bd vssa 3f
 cw_clk cmp_clk vssa 10f
 cw_trke trk_e vssa 10f
 cw_drven drv_en vssa 30f
