@@ -12,23 +12,24 @@ vssa vssa 0 0
 
 * VCM SOURCE AND DECOUPLING
 vcm vcm_src 0 {vcm}
-rcm vcm_src inn 1k
-xcm1 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm2 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm3 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm4 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm5 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm6 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm7 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm8 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm9 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm10 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+rcm vcm_src vcm 1k
+xcm1 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm2 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm3 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm4 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm5 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm6 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm7 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm8 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm9 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm10 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* DAC ARRAY, 5.6 PF
-xct1 inp bot sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
-xct2 inp bot sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
-xct3 inp bot sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
-xct4 inp bot sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+* ARRAY AND REFERENCE ARRAY
+* inp is the array's top plate with every bottom plate driven together, and inn
+* the reference array's top plate with its bottom plates grounded, as in the
+* converter. Both top switches are the array's own.
+xarray bot bot bot bot bot bot bot bot bot bot bot inp vcm trk_e vdda vssa cdac
+xreplica vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa inn vcm trk_e vdda vssa cdac
 
 * Every trial first decides pre, which leaves the latch against the polarity
 * under test, then retracks the top plate and decides dv.
@@ -37,12 +38,10 @@ rbot bot_src bot_in 50
 xmbot bot_in vdda bot vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
 + ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* TOP SWITCH
+* TOP SWITCH PHASE
 vtrk trk_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 17n 0 17.1n {vdd} 30n {vdd} 30.1n 0)
 xbt1 trk_src vssa vssa vdda vdda trk_buf sky130_fd_sc_hd__buf_1
 xbt2 trk_buf vssa vssa vdda vdda trk_e sky130_fd_sc_hd__buf_2
-xmtop inp trk_e inn vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * CLOCK
 vclk clk_src 0 pwl(0 0 6n 0 6.1n {vdd} 14n {vdd} 14.1n 0 38n 0 38.1n {vdd} 59n {vdd})

@@ -4,7 +4,9 @@ namespace eval conversions {}
 
 proc conversions::measure {wave vref vdd} {
     set times [waveform::column $wave time]
-    set vin [waveform::column $wave v(vin)]
+    # the source itself, ahead of its 50 ohm, so the sampling edge's kick on the
+    # input node is part of the error
+    set vin [waveform::column $wave v(vin_source)]
     set trk_e [waveform::column $wave v(xdut.xanalog.trk_e)]
     set valid [waveform::column $wave v(valid)]
     set bits {}

@@ -13,7 +13,7 @@ vvin vin_source 0 pwl(0 0.05
 + 4.70u 0.85 4.71u 1.05 5.70u 1.05 5.71u 1.25 6.70u 1.25 6.71u 1.45)
 rvin vin_source vin 50
 
-.save v(vin) v(xdut.xanalog.trk_e) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5)
+.save v(vin_source) v(xdut.xanalog.trk_e) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5)
 + v(code4) v(code3) v(code2) v(code1) v(code0)
 .tran 1n 8.45u
 
@@ -22,7 +22,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-linearize v(vin) v(xdut.xanalog.trk_e) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-wrdata dc8.txt v(vin) v(xdut.xanalog.trk_e) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+linearize v(vin_source) v(xdut.xanalog.trk_e) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata dc8.txt v(vin_source) v(xdut.xanalog.trk_e) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

@@ -11,7 +11,7 @@ coiboot slow ramp
 vvin vin_source 0 pwl(0 0.02 33.5u 1.48)
 rvin vin_source vin 50
 
-.save v(vin) v(xdut.xanalog.trk_e) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5)
+.save v(vin_source) v(xdut.xanalog.trk_e) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5)
 + v(code4) v(code3) v(code2) v(code1) v(code0)
 .tran 1n 33.5u
 
@@ -20,7 +20,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-linearize v(vin) v(xdut.xanalog.trk_e) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-wrdata ramp.txt v(vin) v(xdut.xanalog.trk_e) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+linearize v(vin_source) v(xdut.xanalog.trk_e) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata ramp.txt v(vin_source) v(xdut.xanalog.trk_e) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

@@ -5,7 +5,7 @@ coiboot tracking after full-scale steps
 .include spice/coiboot.spice
 .include benches/lib/converter.spice
 .model coiboot_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/coiboot_sar.vvp"]
-.csparam half={vdd/2}
+.csparam half={0.5*vdd}
 
 * INPUT
 * Steps as each track starts: 0.05 V, up to 1.45 V, down to 0.05 V.
@@ -19,17 +19,25 @@ rvin vin_source vin 50
 
 .control
 run
+let top_offset = v(xdut.xanalog.top) - v(vcm)
+foreach plate b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd
+  let finger_$plate = v(xdut.xanalog.$plate) - v(vin)
+end
 let top_worst = 0
 let finger_worst = 0
 let step = 2
 while step <= 3
-  meas tran instant when v(xdut.xanalog.trk_e)=$&half fall=$&step
-  meas tran top_error find v(xdut.xanalog.top,vcm) at=$&instant
+  * Settling is read 1 ns ahead of the sampling edge, whose own feedthrough and
+  * injection are a fixed offset that the dc8 bench carries.
+  meas tran edge when v(xdut.xanalog.trk_e)=$&half fall=$&step
+  let instant = edge - 1n
+  meas tran top_error find top_offset at=$&instant
   if abs(top_error) > top_worst
     let top_worst = abs(top_error)
   end
   foreach plate b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd
-    meas tran finger_error find v(xdut.xanalog.$plate,vin) at=$&instant
+    meas tran finger_error find finger_$plate at=$&instant
+    echo "step $&step plate $plate error $&finger_error V"
     if abs(finger_error) > finger_worst
       let finger_worst = abs(finger_error)
     end

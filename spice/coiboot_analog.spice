@@ -26,8 +26,13 @@ xdrv1 dac1 drv_en park_d b1 vref vdda vssa cdac_driver units=2
 xdrv0 dac0 drv_en park_d b0 vref vdda vssa cdac_driver units=1
 xdrvd vssa drv_en park_d bd vref vdda vssa cdac_driver units=1
 
+* COMPARATOR REFERENCE
+* A second array with its bottom plates grounded gives inn the top plate's own
+* switch charge, leakage and kickback load, so they cancel in the comparison.
+xreplica vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa cmp_ref vcm trk_e vdda vssa cdac
+
 * COMPARATOR
-xcmp top vcm cmp_clk cmp_out vdda vssa comparator
+xcmp top cmp_ref cmp_clk cmp_out vdda vssa comparator
 
 * PHASES
 xphase clk sample park cmp_en trk_e trk trk_b hold drv_en park_d cmp_clk vdda vssa phase_gen

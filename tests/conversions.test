@@ -12,7 +12,7 @@ set cases [file join $root tests cases]
 # are 88.747, 157.013 and 225.280 LSB.
 proc make_record {codes {unknown_bit {}}} {
     set vdd 1.8
-    set names {time v(vin) v(xdut.xanalog.trk_e) v(valid)}
+    set names {time v(vin_source) v(xdut.xanalog.trk_e) v(valid)}
     for {set bit 9} {$bit >= 0} {incr bit -1} {
         lappend names v(code$bit)
     }
@@ -89,7 +89,7 @@ test conversions-2.3 {a short row fails} -body {
 } -returnCodes error -match glob -result {*has 2 fields, not 3}
 
 test conversions-2.4 {a record without the code vectors fails} -body {
-    conversions::measure [waveform::parse " time v(vin)\n 0 0.1\n 1e-9 0.1\n 2e-9 0.1\n"] 1.5 1.8
+    conversions::measure [waveform::parse " time v(vin_source)\n 0 0.1\n 1e-9 0.1\n 2e-9 0.1\n"] 1.5 1.8
 } -returnCodes error -result {waveform: no vector v(xdut.xanalog.trk_e)}
 
 test conversions-2.5 {a record with no completed conversion fails} -body {
