@@ -36,6 +36,7 @@ test: setup
 
 ramp: setup all
 	signoff sim signoff/coiboot.toml ramp --corner tt
+	@cat build/signoff/coiboot.sim.ramp/spec/ramp/tt/post.log
 
 signoff: setup all
 	signoff run signoff/coiboot.toml

@@ -1,4 +1,5 @@
 set bench_dir [file dirname [file normalize [info script]]]
+source [file join $bench_dir lib spicerun.tcl]
 
 proc parse_measure {text name} {
     set pattern "(?n)^\\s*[regsub -all {\W} $name {\\&}]\\s*=\\s*(\\S.*)$"
@@ -26,36 +27,12 @@ proc parse_lines {text name} {
     return $rows
 }
 
-proc check_log {text} {
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {error|failed|timestep too small|singular matrix|no such vector} $line]} {
-            error "simulation failed: [string trim $line]"
-        }
-    }
-}
-
 proc render_deck {template values} {
     set deck [string map $values $template]
     if {[regexp {@[A-Z_]+@} $deck placeholder]} {
         error "deck placeholder $placeholder has no value"
     }
     return $deck
-}
-
-proc run_ngspice {deck_file log_file} {
-    set directory [file dirname $deck_file]
-    set init [open [file join $directory .spiceinit] w]
-    puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-    close $init
-    set status [catch {exec sh -c "cd '$directory' && ngspice -b '$deck_file' > '$log_file' 2>&1"} message]
-    set channel [open $log_file r]
-    set text [read $channel]
-    close $channel
-    if {$status} {
-        error "ngspice exited with an error: $message"
-    }
-    check_log $text
-    return $text
 }
 
 proc stdcell_netlist {} {
@@ -224,7 +201,7 @@ if {[info script] eq $::argv0} {
     close $channel
 
     if {[catch {
-        set text [run_ngspice $deck_file [file join $::env(SIGNOFF_DIR) cmp_speed.log]]
+        set text [spicerun::run $deck_file [file join $::env(SIGNOFF_DIR) cmp_speed.log]]
         set figures [resolve_figures $text $steps $window_steps $vhalf]
     } message]} {
         puts stderr "cmp_speed: $message"

@@ -15,10 +15,9 @@ writes units=512 as the default on the .subckt line of this cell's own netlist.}
 T {W = units x 20 nm: 4.6 kohm um at ss_cold,
 MSB tau 1.3 ns on 512 units, 24 ns trial budget} 660 -420 0 0 0.2 0.2 {}
 T {W = units x 4 nm: 0.7 kohm um at ss_cold} 660 -250 0 0 0.2 0.2 {}
-T {L 1 keeps the park device saturated over most of the swing, so the
-plates ramp at a near-constant current. W = units x 55 nm holds the
-array's park current near 1 mA at ss_cold, which the top switch
-carries within 0.4 V of vcm, and still parks within the cycle} 660 -560 0 0 0.2 0.2 {}
+T {L 0.5 gives a near-constant park current, W = units x 50 nm
+parks the MSB plate in about 35 ns at tt, slow enough
+that the top switch holds top near vcm} 660 -560 0 0 0.2 0.2 {}
 T {Wells at vdda and substrate at vssa stay reverse
 biased for any plate voltage 0 to 1.5 V, so the plate
 can follow vin through the sampler while en is low} 520 -100 0 0 0.2 0.2 {}
@@ -327,8 +326,8 @@ C {lab_pin.sym} 200 -250 0 1 {name=l62 lab=park_stack}
 C {lab_pin.sym} 200 -220 0 1 {name=l63 lab=vssa}
 C {lab_pin.sym} 200 -190 0 1 {name=l64 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -520 0 0 {name=MPARK
-L=1
-W="'max(0.42, units * 0.055)'"
+L=0.5
+W="'max(0.42, units * 0.05)'"
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -82,23 +82,23 @@ foreach {kind net} {ipin b9 ipin b8 ipin b7 ipin b6 ipin b5 ipin b4 ipin b3 ipin
 
 # TOP SWITCH
 note 200 -960 "TOP SWITCH" 0.3
-mos nfet_01v8_lvt MSWITCH 240 -860 top trk_e vcm vssa 72 12 0.15 nfet_01v8_lvt
+mos nfet_01v8_lvt MSWITCH 240 -860 top trk_e vcm vssa 36 6 0.15 nfet_01v8_lvt
 note 290 -900 "LVT because a plain nfet_01v8 at vcm = 0.8 V is near weak inversion at ss_cold.
-W 72 um, about 215 ohm at ss_cold, sized for the park current rather than
-for tracking. Its leakage at ff_hot and its injection are matched by the
-reference array's own switch on the comparator's other input."
-mos pfet_01v8 MSWITCHP 240 -580 top trk_e_b vcm vdda 20 4 0.15 pfet_01v8
+W 36 um, 430 ohm at ss_cold, so R x 7 pF (cap high) is about 3 ns.
+Off at ff_hot it leaks about 1.2 nA, 0.2 mV on top over 750 ns.
+L 0.15 keeps the gate charge, and so the injection, small."
+mos pfet_01v8 MSWITCHP 240 -580 top trk_e_b vcm vdda 10 2 0.15 pfet_01v8
 note 290 -620 "PMOS half of the switch carries the park current. When the bottoms rise with
 the switch closed, top is the PMOS source, so it turns on hard exactly when the
-LVT NMOS (source at vcm) saturates. W 20 um sinks about 2 mA at top = vcm + 0.4 V
+LVT NMOS (source at vcm) saturates. W 10 um sinks about 1 mA at top = vcm + 0.4 V
 at ss_cold. Off it sees Vsg below zero for top up to 1.55 V."
-mos nfet_01v8_lvt MDUMMY 240 -700 top trk_e_b top vssa 36 6 0.15 nfet_01v8_lvt
+mos nfet_01v8_lvt MDUMMY 240 -700 top trk_e_b top vssa 18 3 0.15 nfet_01v8_lvt
 note 290 -740 "Half-width dummy on the inverted gate takes back the channel
 charge and gate overlap that MSWITCH leaves on top when it opens."
-mos pfet_01v8 MINVP 760 -860 trk_e_b trk_e vdda vdda 2 1 0.15 pfet_01v8
-mos nfet_01v8 MINVN 760 -740 trk_e_b trk_e vssa vssa 1 1 0.15 nfet_01v8
+mos pfet_01v8 MINVP 760 -860 trk_e_b trk_e vdda vdda 1 1 0.15 pfet_01v8
+mos nfet_01v8 MINVN 760 -740 trk_e_b trk_e vssa vssa 0.5 1 0.15 nfet_01v8
 note 810 -800 "Inverter for the dummy and PMOS gates,
-about 120 fF of load"
+small: about 60 fF of load"
 
 # WIRE LOADS
 note 1200 -960 "WIRE LOADS" 0.3

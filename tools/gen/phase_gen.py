@@ -102,7 +102,7 @@ def group(title):
 
 pl = group("TOP SWITCH, HELD BY PARK_D ACROSS THE PARK TO TRACK EDGE")
 nor(pl, ["sample", "park", "park_d"], "trk_e_b", note="trk_e never dips at s = 0")
-inv(pl, "trk_e_b", "trk_e", 4, 8, note="260 fF, both top switches")
+inv(pl, "trk_e_b", "trk_e", 1, 2, note="20 fF gate")
 delay(pl, "trk_e", "trk_e_d", note="1 ns at ff_hot, also below")
 
 pl = group("DRIVER PARK, AFTER TRK_E RISES AND AFTER DRV_EN FALLS")

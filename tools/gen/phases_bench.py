@@ -80,7 +80,7 @@ xbe cmp_en_src vssa vssa vdda vdda cmp_en sky130_fd_sc_hd__buf_2
 xdut clk sample park cmp_en trk_e trk trk_b hold drv_en park_d cmp_clk vdda vssa phase_gen
 
 * NEXT STAGES
-xltrke trk_e vssa sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
+xltrke trk_e vssa sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xltrk trk vssa sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xltrkb trk_b vssa sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xlhold hold vssa sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
