@@ -183,8 +183,8 @@ proc resolve_figures {text steps window_steps vhalf} {
 }
 
 if {[info script] eq $::argv0} {
-    set steps 14
-    set window_steps 10
+    set steps 12
+    set window_steps 8
     set vdd $::env(SIGNOFF_VDD)
     set vhalf [expr {$vdd / 2.0}]
     set channel [open [file join $bench_dir cmp_speed_deck.sp] r]

@@ -7,13 +7,14 @@ coiboot slow ramp
 .model coiboot_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/coiboot_sar.vvp"]
 
 * INPUT
-* 0.02 to 1.48 V over 33 conversions, from 50 ohm.
-vvin vin_source 0 pwl(0 0.02 33.5u 1.48)
+* 0.02 to 1.4777 V over 32 conversions, from 50 ohm. The step of 30.62 LSB
+* a conversion moves the input across the whole of an LSB within a few codes.
+vvin vin_source 0 pwl(0 0.02 32.5u 1.4777)
 rvin vin_source vin 50
 
 .save v(vin_source) v(xdut.xanalog.trk_e) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5)
 + v(code4) v(code3) v(code2) v(code1) v(code0)
-.tran 1n 33.5u
+.tran 1n 32.5u
 
 .control
 run

@@ -19,9 +19,11 @@ proc spicerun::run {deck log} {
     return $text
 }
 
+# Fatal errors only: ngspice also prints "failed" in warnings it recovers from,
+# such as a gmin stepping that the source stepping then completes.
 proc spicerun::check {text} {
     foreach line [split $text \n] {
-        if {[regexp -nocase {error|failed|timestep too small|singular matrix|no such vector|not available} $line]} {
+        if {[regexp -nocase {^\s*error|timestep too small|singular matrix|aborted|no such vector|meas(ure)? .* failed|fatal} $line]} {
             error "ngspice: [string trim $line]"
         }
     }

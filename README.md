@@ -1,6 +1,6 @@
 # coiboot
 
-coiboot is a 10-bit, 1 MS/s successive-approximation ADC hard IP on SKY130 for on-die voltage and temperature telemetry. It converts 0 to 1.5 V against a 1.5 V reference, from a 1.6 to 1.98 V supply and -20 to 110 C. Its input is sampled on the bottom plates of a binary MIM array through a clock-bootstrapped switch whose p-well is switched with the phase: tied to the input while tracking, so the on-resistance stays flat up to the reference, and grounded while holding, so no junction forward-biases as the drivers move the plates.
+coiboot is a 10-bit, 1 MS/s successive-approximation ADC hard IP on SKY130 for on-die voltage and temperature telemetry. It converts 0 to 1.5 V against a 1.5 V reference, from a 1.6 to 1.98 V supply and -20 to 110 C. The input is sampled on the bottom plates of a binary MIM array through a clock-bootstrapped switch whose p-well is switched with the phase. While tracking, the p-well is tied to the input, so the on-resistance stays flat up to the reference. While holding, it is grounded, so no junction forward-biases as the drivers move the plates. The comparator compares the array's top plate with a second array whose bottom plates are grounded, so the top switch's charge and leakage and the comparator's kickback fall on both inputs alike.
 
 ```
             vcm ──┤top switch├──┬── top ─────────────┐
@@ -36,7 +36,7 @@ make test     # the measurement scripts' tcltest cases
 | target | does |
 |---|---|
 | `make all` | xschem netlists of the five leaf cells and the logic compiled for d_cosim |
-| `make ramp` | the main job: 33 conversions of a 0.02 to 1.48 V ramp at tt |
+| `make ramp` | the main job: 32 conversions of a 0.02 to 1.48 V ramp at tt |
 | `make test` | tcltest cases of the Tcl measurements |
 | `make signoff` | `signoff run` on the whole configuration, about CI_WALL on 8 cores |
 | `make generate` | rewrites the generated schematics and testbenches from their scripts |
