@@ -21,17 +21,17 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - ff_hot, vin 1.5 V: the boosted node reaches 3.3 to 3.4 V. An nfet with its gate there and its body at vssa sees 3.4 V gate to bulk, and a cascode with its gate at vdda sees vin + Vth drain to source.
      - serious
      - Every nfet with gate or drain on the boosted node or the boot capacitor's top plate sits in the switched p-well. The boosted gate discharges to the boot capacitor's bottom plate, not to ground.
-     - ``stress`` row stress_pairs, all six terminal pairs of every sampler device. Not met: the gate is not discharged before hold at high vin (1.76 vdda across a finger at tt). The fix is listed in the design notes and pending.
+     - ``stress`` row stress_pairs, all six terminal pairs of every sampler device. Not met: the gate is not discharged before hold at high vin (1.86 vdda across a finger at ss_cold). The cause and the next fix are in the design notes, and the row is pending.
    * - R3
      - ss_cold, vcm 0.8 V: a plain nfet_01v8 top switch is near weak inversion, so top does not settle to vcm and the sampled charge depends on the last code.
      - serious
-     - An nfet_01v8_lvt in parallel with a pfet, 215 ohm at ss_cold. Its leakage at ff_hot is also seen by the reference array on the comparator's other input.
-     - ``cdac`` rows top_switch_tau and top_switch_leak, ``tracking`` row tracking_top.
+     - An nfet_01v8_lvt (36 um) in parallel with a pfet (10 um), about 430 ohm at ss_cold, with a half-width dummy. The reference array on the comparator's other input carries the same switch.
+     - ``cdac`` rows top_switch_tau (2.65 ns at ss_cold) and top_switch_leak (0.346 mV at ff_hot), ``tracking`` row tracking_top (0.147 mV at ss_cold).
    * - R4
      - Tracking in s = 0 to 4 and sampling at the start of s = 5 left about 20 ns for the largest trial and no cycle to park.
      - serious
      - Track in s = 0 to 3, sample entering s = 4 with the MSB trial set, compare bits 9 to 0 in the low halves of s = 5 to 14, park and output in s = 15.
-     - ``ramp`` (convert_typical), ``dc8`` (convert_corners, dc_accuracy) and ``cdac`` row msb_trial_settle.
+     - ``ramp`` (convert_typical, 0.749 LSB at tt), ``dc8`` (convert_corners, dc_accuracy) and ``cdac`` row msb_trial_settle (11.0 ns at ss_cold).
    * - R5
      - Sizing the boot capacitor from the follower part Cp alone lets the ground part Cg pull the gate-source voltage down as vin rises, which raises the Ron ratio at the top of the range.
      - serious
@@ -70,5 +70,5 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - P1
      - ss_cold, vin 0, code 0: at s = 15 the top switch closes and every bottom plate steps from 0 to 1.5 V. The first instant is a resistive divider between an 890 ohm top switch and drivers of about 560 ohm in parallel, which throws top to about 1.72 V on a 1.6 V supply. At s = 0 the fingers pull the bottoms from vref to 0 V and a linear switch would leave top near -0.5 V.
      - serious
-     - The park device in each driver is a long, saturated pfet, so the array parks at a near-constant 1 mA at ss_cold. The top switch is 215 ohm at ss_cold. The sampler's fingers turn on through a weak pfet that ramps the boosted gate over about 10 ns.
-     - ``cdac`` row park_bump and ``stress`` rows stress_top_low, stress_top_high and stress_top_vcm, all corners.
+     - The park device in each driver is a separate pfet of L 0.5 um, so the plates park in about 33 ns at tt rather than in one driver time constant, and the top switch has a pfet half that conducts as top rises above vcm. The sampler's fingers turn on through a weak pfet that ramps the boosted gate over about 10 ns.
+     - ``cdac`` row park_bump and ``stress`` rows stress_top_low, stress_top_high and stress_top_vcm, all corners. Still open and listed: top reaches 0.605 V over vcm while parking at ss_cold, and 0.51 V at ff_hot in the stress bench. A wider switch with a current-limited park met the bound at ss_cold but leaked too much at ff_hot (design notes).
