@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. Each of them worked concrete cases through it at the worst corner and reported the faults they could show. A second reading of the plan and the specification added the park-and-track case at the end of the table. The table keeps each failing case, its severity, the fix that was taken and the run that covers it. Results are from ``signoff sim signoff/coiboot.toml BENCH --corner CORNER`` on the schematic, and the README's table names the whole run that stands for the current design.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. Each of them worked concrete cases through it at the worst corner and reported the faults they could show. A second reading of the plan and the specification added the park-and-track case at the end of the table. The table keeps each failing case, its severity, the fix that was taken and the run that covers it. Results are from the whole ``signoff run signoff/coiboot.toml`` that the README's table names, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - Sizing the boot capacitor from the follower part Cp alone lets the ground part Cg pull the gate-source voltage down as vin rises, which raises the Ron ratio at the top of the range.
      - serious
      - Cb of at least 9 (Cp + Cg) and 30 Cg, at most 1.2 pF. Two 17 x 17 um MIM plates, about 1.16 pF.
-     - ``ron`` (ron_ratio) and ``sampler`` rows sampler_boost_low, sampler_boost_high and sampler_boost_flat.
+     - ``ron`` (ron_ratio 1.034 at ss_cold) and ``sampler`` rows sampler_boost_low, sampler_boost_high and sampler_boost_flat (0.900 vdda and 1.9 % at ff_hot).
    * - R6
      - The sampler had no pwell port, so the well diode in the level above could not attach to it.
      - not serious
@@ -61,12 +61,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - tt, vin 0.05 V, code 34: with 2 pF on vcm, parking moves top and vcm to about 1.9 V and tracking pulls them to about -0.3 V.
      - serious
      - 16 pF or more on vcm at every corner, eleven 30 x 30 um MIM plates (16.2 pF at the low capacitance corner).
-     - ``stress`` rows stress_top_low, stress_top_high, stress_top_vcm and ``tracking`` row tracking_top.
+     - ``stress`` rows stress_top_low and stress_top_high, met at every corner (0.165 V and 0.101 V of headroom at worst), and stress_top_vcm, open (see P1). ``tracking`` row tracking_top, met (0.147 mV at ss_cold).
    * - R11
      - tt, 0.65 V, no mismatch: kickback and the top switch's charge divide unequally between the floating top plate and the decoupled vcm, an offset of 0.5 to 1.5 LSB.
      - serious
      - A reference array with its own top switch drives the comparator's other input, so both inputs see the same switch charge, leakage and kickback load. The comparator also returns its input pair's channel charge with clocked dummies.
-     - ``cmp_offset`` row cmp_offset_systematic and ``dc8`` (dc_accuracy), all corners.
+     - ``cmp_offset`` row cmp_offset_systematic (0.085 mV at worst) and ``dc8`` (dc_accuracy, 1.167 LSB at ff_hot), all corners.
    * - P1
      - ss_cold, vin 0, code 0: at s = 15 the top switch closes and every bottom plate steps from 0 to 1.5 V. The first instant is a resistive divider between an 890 ohm top switch and drivers of about 560 ohm in parallel, which throws top to about 1.72 V on a 1.6 V supply. At s = 0 the fingers pull the bottoms from vref to 0 V and a linear switch would leave top near -0.5 V.
      - serious

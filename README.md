@@ -18,9 +18,47 @@ coiboot is a 10-bit, 1 MS/s successive-approximation ADC hard IP on SKY130 for o
 
 ## Results
 
-The figures below are from the schematic (every analog block as transistors, the logic in Icarus through d_cosim). No layout is drawn yet, so the rows that the specification holds on extracted transistors are judged on the schematic and stay open. The verdict of `signoff run signoff/coiboot.toml` is SIGNOFF OPEN: every row that is not met, and every part not built yet, is listed in `signoff/pending`.
+Every analog block is simulated as transistors and the logic runs in Icarus through d_cosim. No layout is drawn yet, so the two rows that the specification holds on extracted transistors are judged on the schematic and stay open. The verdict of `signoff run signoff/coiboot.toml` is SIGNOFF OPEN: every row that is not met, and every part not built yet, is listed in `signoff/pending`.
 
-RESULTS_TABLE
+Figures are the worst over the corners that each row names (tt 1.8 V 27 C, ss_cold 1.6 V -20 C, ff_hot 1.98 V 110 C), from `signoff run signoff/coiboot.toml` in `.ci/run` on a clean clone (24 December 2026), all on the schematic. The stress rows at tt come from `signoff sim signoff/coiboot.toml stress --corner tt`, because in that whole run ngspice stalled on that bench (see the design notes).
+
+| row | figure | limit | worst corner | from | status |
+|---|---|---|---|---|---|
+| convert_typical, slow ramp | 0.749 LSB | at most 1 LSB | tt | schematic | met |
+| convert_corners, eight DC inputs | 8 of 8 | 8 | every corner | schematic | met |
+| dc_accuracy, eight DC inputs | 1.167 LSB | at most 2 LSB | ff_hot | schematic | met |
+| ron_ratio, 0.05 to 1.45 V | 1.034 | at most 1.3 (1.15 stretch) | ss_cold | schematic, held on extracted | met on the schematic, layout pending |
+| sfdr, 468.75 kHz | 10.5 dB (69.4 at tt, 71.8 at ff_hot) | at least 66 dB | ss_cold | schematic, held on extracted | open |
+| cmp_resolve, 40 seeds | 6.65 ns | at most 20 ns | ss_cold | schematic | met |
+| cmp_noise, .noise estimate | 0.306 mV rms | at most 0.6 mV | ff_hot | schematic | met |
+| power | 35.3 uW | at most 250 uW | tt | schematic | met |
+| model_sndr, model_agreement | not built | 55 dB, 1 LSB | | model | open |
+| logic_bench, logic_reset, flow | not built | 0 failures, 0 slack | | logic | open |
+
+The project's own rows, from the budgets of the architecture:
+
+| row | figure | limit | worst corner | status |
+|---|---|---|---|---|
+| tracking_top, top minus vcm after a full-scale step | 0.147 mV | at most 0.37 mV | ss_cold | met |
+| tracking_finger, plate minus vin after a full-scale step | 0.013 mV | at most 0.37 mV | ss_cold | met |
+| stress_pairs, worst terminal pair over vdda | 1.86 | at most 1 | ss_cold | open |
+| stress_forward_bias | 0.288 V | at most 0.25 V | ss_cold | open |
+| stress_top_low, headroom above -0.1 V | 0.165 V | at least 0 | tt | met |
+| stress_top_high, headroom below vdda + 0.1 V | 0.101 V | at least 0 | ss_cold | met |
+| stress_top_vcm, top within 0.4 V of vcm with the switch closed | 0.60 V | at most 0.4 V | ss_cold | open |
+| sampler_boost_low and _high, boosted vgs over vdda | 0.900 | at least 0.9 | ff_hot | met |
+| sampler_boost_flat, vgs change over the range | 1.9 % | at most 3 % | ff_hot | met |
+| sampler_finger_tau, finger 9 on 512 units | 0.244 ns | at most 0.3 ns | ss_cold | met |
+| top_switch_tau | 2.65 ns | at most 5 ns | ss_cold | met |
+| top_switch_leak, over 750 ns | 0.346 mV | at most 0.37 mV | ff_hot | met |
+| msb_trial_settle, to 1/4 LSB | 11.0 ns | at most 24 ns | ss_cold | met |
+| park_bump | 0.605 V | at most 0.4 V | ss_cold | open |
+| phase_separation | 1.46 ns | at least 1 ns | ff_hot | met |
+| cmp_offset_systematic, no mismatch, loaded as in the converter | 0.085 mV | within 0.73 mV | ff_hot | met |
+
+The open rows and their causes are in `signoff/pending`, the failures met on the way in `doc/design_notes.md`, and the design review with the run that covers each case in `doc/design_review.rst`. The sampler's boosted gate is not discharged before hold at high vin, which overstresses a finger and spoils the first trial at ss_cold. It is the next change to the design.
+
+The first whole run took 36 minutes of wall time on 8 cores. CPU time of one run of each bench, each timed alone with `signoff sim` on this machine: ramp 36 min, dc8, sfdr and power about 7 min a corner, stress 6 min a corner, cdac 2.5 min a corner, tracking 2 min a corner, cmp_speed and cmp_offset 53 s a seed, phases 30 s, ron, sampler and cmp_noise under 15 s. That is about 160 CPU-minutes in all.
 
 ## Using it
 
@@ -38,7 +76,7 @@ make test     # the measurement scripts' tcltest cases
 | `make all` | xschem netlists of the five leaf cells and the logic compiled for d_cosim |
 | `make ramp` | the main job: 32 conversions of a 0.02 to 1.48 V ramp at tt |
 | `make test` | tcltest cases of the Tcl measurements |
-| `make signoff` | `signoff run` on the whole configuration, about CI_WALL on 8 cores |
+| `make signoff` | `signoff run` on the whole configuration, about 36 minutes on 8 cores |
 | `make generate` | rewrites the generated schematics and testbenches from their scripts |
 | `bash .ci/run` | what CI runs: set-up, build, `signoff run` on every configuration, pending, tests |
 
