@@ -54,7 +54,7 @@ proc conversions::measure {wave vref vdd} {
     return $results
 }
 
-proc conversions::summary {results} {
+proc conversions::summary {results {least 1}} {
     set count 0
     set worst {}
     foreach result $results {
@@ -70,20 +70,24 @@ proc conversions::summary {results} {
     if {$count == 0} {
         error "conversions: no conversion completed with a known code"
     }
+    if {$count < $least} {
+        error "conversions: $count conversions completed with a known code, $least needed"
+    }
     return [dict create conversions $count max_error_lsb $worst]
 }
 
 if {[info script] eq $::argv0} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: conversions.tcl WAVEFORM (in the run folder, with SIGNOFF_VREF and SIGNOFF_VDD set)"
+    if {[llength $argv] ni {1 2}} {
+        puts stderr "usage: conversions.tcl WAVEFORM ?LEAST? (in the run folder, with SIGNOFF_VREF and SIGNOFF_VDD set)"
         exit 2
     }
+    set least [expr {[llength $argv] == 2 ? [lindex $argv 1] : 1}]
     if {[catch {
         set path [file join $env(SIGNOFF_DIR) [lindex $argv 0]]
         set vref $env(SIGNOFF_VREF)
         set vdd $env(SIGNOFF_VDD)
         set results [conversions::measure [waveform::read $path] $vref $vdd]
-        set summary [conversions::summary $results]
+        set summary [conversions::summary $results $least]
     } message]} {
         puts stderr $message
         exit 1

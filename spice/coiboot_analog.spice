@@ -52,7 +52,8 @@ xcvcm10 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvcm11 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ESTIMATED WIRE LOADS
-* Metal 2 and 3 at about 0.1 fF/um over field, lengths from the floor plan.
+* Metal 2 and 3 at about 0.1 fF/um over field, for the routes expected
+* around the array; no floor plan is drawn yet.
 * The array's top and bottom plates carry their own in the cdac schematic.
 cw_vcm vcm vssa 10f
 cw_vin vin vssa 30f

@@ -96,4 +96,8 @@ test conversions-2.5 {a record with no completed conversion fails} -body {
     conversions::summary {}
 } -returnCodes error -match glob -result {conversions: no conversion*}
 
+test conversions-2.6 {a record with fewer conversions than needed fails} -body {
+    conversions::summary [conversions::measure [make_record {89 155 225}] 1.5 1.8] 32
+} -returnCodes error -result {conversions: 3 conversions completed with a known code, 32 needed}
+
 cleanupTests
