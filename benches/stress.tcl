@@ -191,7 +191,9 @@ proc stress::deck {devices} {
     foreach file {spice/coiboot_analog.spice spice/coiboot.spice benches/lib/converter.spice} {
         lappend lines ".include [file join $root $file]"
     }
-    lappend lines ".model coiboot_sar_logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $root build rtl coiboot_sar.vvp]\"\]"
+    # ngspice lowers the case of the whole deck, paths too, so the logic is
+    # linked into the run folder under a lower-case name
+    lappend lines ".model coiboot_sar_logic d_cosim simulation=\"ivlng\" sim_args=\[\"coiboot_sar.vvp\"\]"
     lappend lines ".csparam half={vdd/2}" ".csparam supply={vdd}" ""
     lappend lines "* INPUT"
     lappend lines "* Each level is set as its track starts: code 0, then 1.5 V after code 0,"
@@ -242,6 +244,12 @@ if {[info script] eq $::argv0} {
         set netlist [read $channel]
         close $channel
         set devices [stress::devices $netlist sampler]
+        set logic [file join $env(SIGNOFF_DIR) coiboot_sar.vvp]
+        file delete $logic
+        file link -symbolic $logic [file join $stress::root build rtl coiboot_sar.vvp]
+        if {![file exists $logic]} {
+            error "stress: no compiled logic at [file join $stress::root build rtl coiboot_sar.vvp]"
+        }
         set deck [file join $env(SIGNOFF_DIR) stress.sp]
         set channel [open $deck w]
         puts $channel [stress::deck $devices]

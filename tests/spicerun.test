@@ -16,6 +16,10 @@ test spicerun-1.3 {a failed measure fails} -body {
     spicerun::check " meas tran vo find v(out) at=58n failed!\n"
 } -returnCodes error -match glob -result {ngspice:*failed!}
 
+test spicerun-1.7 {logic that d_cosim cannot open fails} -body {
+    spicerun::check "/tmp/run/coiboot_sar.vvp: Unable to open input file.\nNo. of Data Rows : 20595\n"
+} -returnCodes error -match glob -result {ngspice:*Unable to open input file.}
+
 test spicerun-1.4 {the last value printed under a name is taken} -body {
     spicerun::figure "gain = 1.5\nother = 2\ngain = 2.25\n" gain
 } -result 2.25

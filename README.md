@@ -20,7 +20,7 @@ coiboot is a 10-bit, 1 MS/s successive-approximation ADC hard IP on SKY130 for o
 
 Every analog block is simulated as transistors and the logic runs in Icarus through d_cosim. No layout is drawn yet, so the two rows that the specification holds on extracted transistors are judged on the schematic and stay open. The verdict of `signoff run signoff/coiboot.toml` is SIGNOFF OPEN: every row that is not met, and every part not built yet, is listed in `signoff/pending`.
 
-Figures are the worst over the corners that each row names (tt 1.8 V 27 C, ss_cold 1.6 V -20 C, ff_hot 1.98 V 110 C), from `signoff run signoff/coiboot.toml` in `.ci/run` on a clean clone (24 December 2026), all on the schematic. The stress rows at tt come from `signoff sim signoff/coiboot.toml stress --corner tt`, because in that whole run ngspice stalled on that bench (see the design notes).
+Figures are the worst over the corners that each row names (tt 1.8 V 27 C, ss_cold 1.6 V -20 C, ff_hot 1.98 V 110 C), from `signoff run signoff/coiboot.toml` in `.ci/run` on a clean clone (24 December 2026), all on the schematic.
 
 | row | figure | limit | worst corner | from | status |
 |---|---|---|---|---|---|

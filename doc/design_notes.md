@@ -36,4 +36,4 @@ Each note is a design failure met while building the first cut of the converter,
 - **Tracking read inside the sampling edge.** Reading top minus vcm at the 50 % point of trk_e gave 2.8 to 6.5 mV, which is the edge's feedthrough and not settling. The tracking bench reads 1 ns ahead of the edge, and the fixed offset of the edge is carried by dc8.
 
 - **Well diode stalls the simulator.** The kit's `sky130_fd_pr__model__parasitic__diode_pw2dn` stops ngspice's transient with "timestep too small" at about 11 ns in a plain test of one diode fed from 1 kohm, at any area from 200 to 720 um2. The p-well junction of the 720 um2 well is carried by a 12.5 x 12.5 um MIM of its zero-bias capacitance (about 320 fF), and the stress bench checks the p-well against vdda for forward bias.
-- **ngspice stalled in a whole run.** Twice, in `.ci/run` with every core busy, the stress bench at tt stopped after its first time point, with ngspice's two threads waiting on each other and no CPU time used, while the same deck finished in 6 minutes alone. The stress bench's runner now ends a run that uses no CPU for a minute and starts it again, twice at most. The plain decks that signoff runs itself have not stalled so far.
+- **Logic not found in the stress bench.** The stress bench writes its own deck, and gave d_cosim the compiled logic by its absolute path. ngspice lowers the case of the whole deck, so in a clone under a folder with capitals Icarus could not open the file. ngspice then stalled at tt, and at the other corners it ran on without the logic and printed figures for a converter that never moved. The compiled logic is now linked into the run folder under a lower-case name, and the runner fails on Icarus's "Unable to open input file".
