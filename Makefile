@@ -42,13 +42,8 @@ signoff: setup all
 	signoff run signoff/coiboot.toml
 
 # GENERATED SOURCES
-# The sampler testbenches read the sampler's netlist, so they come after it.
+# Only the regular array and the sfdr stand-in's code table are typed out by
+# scripts; every other schematic and deck is edited as it stands.
 generate:
 	tclsh xschem/cdac_gen.tcl
-	python3 tools/gen/comparator.py
-	python3 tools/gen/phase_gen.py
-	python3 tools/gen/phases_bench.py
-	python3 tools/gen/sampler/schematic.py xschem/sampler.sch
-	$(MAKE) build/xschem/sampler.spice
-	python3 tools/gen/sampler/ron_bench.py
-	python3 tools/gen/sampler/sampler_bench.py
+	tclsh tools/sfdr_codes.tcl

@@ -15,29 +15,38 @@ cmp_noise: comparator input-referred noise, an estimate from .noise
 
 * SUPPLIES
 vdda vdda 0 {vdd}
+* every static current returns through vssa, so i(vssa) is the tail current
+* at the integration point; the clock buffers return to ground
 vssa vssa 0 0
 
 * INPUTS
+* inn is the reference array's top plate, as in the converter. Its switch is
+* held closed so that the operating point has a path to vcm, and inp follows
+* inn through the noise source.
 vcm vcm_src 0 {vcm}
-rcm vcm_src inn 1k
-xcm1 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm2 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm3 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm4 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm5 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm6 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm7 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm8 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm9 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm10 inn vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+rcm vcm_src vcm 1k
+xcm1 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm2 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm3 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm4 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm5 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm6 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm7 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm8 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm9 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm10 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm11 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+vtrk trk_src 0 {vdd}
+xbt trk_src 0 0 vdda vdda trk_e sky130_fd_sc_hd__buf_2
+xreplica vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa inn vcm trk_e vdda vssa cdac
 vinp inp inn dc 0 ac 1
 
 * CLOCK
 * The operating point for .noise takes the dc value (clk high), the transient
 * takes the edge at 5 ns.
 vclk clk_src 0 dc {vdd} pwl(0 0 5n 0 5.1n {vdd})
-xbc1 clk_src vssa vssa vdda vdda clk_buf sky130_fd_sc_hd__buf_1
-xbc2 clk_buf vssa vssa vdda vdda clk sky130_fd_sc_hd__buf_4
+xbc1 clk_src 0 0 vdda vdda clk_buf sky130_fd_sc_hd__buf_1
+xbc2 clk_buf 0 0 vdda vdda clk sky130_fd_sc_hd__buf_4
 xwclk clk vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * INTEGRATION BIAS
@@ -48,7 +57,7 @@ rholdn vdda xdut.outn {rhold} noisy=0
 * COMPARATOR AND NEXT STAGE
 xdut inp inn clk out vdda vssa comparator
 xwout out vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xload out vssa vssa vdda vdda load_out sky130_fd_sc_hd__buf_1
+xload out 0 0 vdda vdda load_out sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
@@ -65,15 +74,36 @@ let tint = tcm - tclk
 let fnb = 1 / (2 * tint)
 set fnb = "$&fnb"
 
-* INTEGRATION NOISE
+* INTEGRATION POINT
+* A wrong operating point (latch regenerated, tail off) gives a noise figure
+* of some other circuit, so the figure is printed only inside these bounds.
 save all
 alterparam rhold = 100
 reset
+op
+let out_low = min(v(xdut.outp), v(xdut.outn))
+let out_split = abs(v(xdut.outp) - v(xdut.outn)) * 1e3
+let tail_ua = i(vssa) * 1e6
+let tail_v = v(xdut.tail)
+echo "out_low_v = $&out_low"
+echo "out_split_mv = $&out_split"
+echo "tail_ua = $&tail_ua"
+echo "tail_node_v = $&tail_v"
+set point = 0
+if (out_low > v(vdda) - 0.1) & (out_split < 5) & (tail_ua > 20) & (tail_ua < 2000)
+  set point = 1
+end
+
+* INTEGRATION NOISE
 noise v(xdut.outp, xdut.outn) vinp dec 50 1e3 $fnb
 let noise_mv_rms = inoise_total * 1e3
 let tint_ns = tran1.tint * 1e9
 echo "tint_ns = $&tint_ns"
-echo "noise_mv_rms = $&noise_mv_rms"
+if $point = 1
+  echo "noise_mv_rms = $&noise_mv_rms"
+else
+  echo "cmp_noise: the integration point is not the comparator's"
+end
 .endc
 
 .end

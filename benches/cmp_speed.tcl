@@ -145,7 +145,15 @@ proc decisions {text tag vhalf} {
     return [list $zeros $ones]
 }
 
-proc resolve_figures {text steps window_steps vhalf} {
+# The applied overdrive, beyond the offset that the search found, must be the
+# specification's within 2 %, with the sign of the decision under test.
+proc check_overdrive {tag measured wanted} {
+    if {abs($measured - $wanted) > 0.02 * abs($wanted)} {
+        error [format "%s overdrive is %.4f mV, not %.4f mV within 2 %%" $tag [expr {$measured * 1e3}] [expr {$wanted * 1e3}]]
+    }
+}
+
+proc resolve_figures {text steps window_steps vhalf {overdrive 0.0007}} {
     lassign [parse_measure $text edge_low] low_out
     lassign [parse_measure $text edge_high] high_out
     if {$low_out > $vhalf || $high_out < $vhalf} {
@@ -164,6 +172,8 @@ proc resolve_figures {text steps window_steps vhalf} {
     lassign [parse_measure $text falling] falling_s falling_overdrive falling_start
     check_preset rising $rising_start $vhalf
     check_preset falling $falling_start $vhalf
+    check_overdrive rising $rising_overdrive $overdrive
+    check_overdrive falling $falling_overdrive [expr {-$overdrive}]
     lassign [parse_measure $text rising_offset] rising_offset
     lassign [parse_measure $text falling_offset] falling_offset
     if {$rising_s <= 0 || $falling_s <= 0} {
@@ -185,6 +195,7 @@ proc resolve_figures {text steps window_steps vhalf} {
 if {[info script] eq $::argv0} {
     set steps 12
     set window_steps 8
+    set overdrive 0.0007
     set vdd $::env(SIGNOFF_VDD)
     set vhalf [expr {$vdd / 2.0}]
     set channel [open [file join $bench_dir cmp_speed_deck.sp] r]
@@ -194,7 +205,7 @@ if {[info script] eq $::argv0} {
         @HEADER@ $::env(SIGNOFF_HEADER) \
         @NETLIST@ $::env(SIGNOFF_NETLIST) \
         @CELLS@ [stdcell_netlist] \
-        @CONTROL@ [control_script $vhalf 0.03 $steps 0.002 $window_steps 0.0007 0.01]]]
+        @CONTROL@ [control_script $vhalf 0.03 $steps 0.002 $window_steps $overdrive 0.01]]]
     set deck_file [file join $::env(SIGNOFF_DIR) cmp_speed.sp]
     set channel [open $deck_file w]
     puts -nonewline $channel $deck
@@ -202,7 +213,7 @@ if {[info script] eq $::argv0} {
 
     if {[catch {
         set text [spicerun::run $deck_file [file join $::env(SIGNOFF_DIR) cmp_speed.log]]
-        set figures [resolve_figures $text $steps $window_steps $vhalf]
+        set figures [resolve_figures $text $steps $window_steps $vhalf $overdrive]
     } message]} {
         puts stderr "cmp_speed: $message"
         exit 1

@@ -23,6 +23,7 @@ xcm7 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm8 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm9 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm10 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm11 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ARRAY AND REFERENCE ARRAY
 * inp is the array's top plate with every bottom plate driven together, and inn
@@ -52,7 +53,7 @@ xwclk clk vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * COMPARATOR AND NEXT STAGE
 xdut inp inn clk out vdda vssa comparator
 xwout out vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xload out vssa vssa vdda vdda load_out sky130_fd_sc_hd__buf_1
+xload out vssa vssa vdda vdda load_out sky130_fd_sc_hd__buf_2
 
 @CONTROL@
 

@@ -4,18 +4,23 @@ coiboot power at typical
 .include spice/coiboot_analog.spice
 .include spice/coiboot.spice
 .include benches/lib/converter.spice
-.model coiboot_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/coiboot_sar.vvp"]
+.model coiboot_sar_logic d_cosim simulation="ivlng" sim_args=["coiboot_sar.vvp"]
 .csparam supply={vdd}
+.csparam half={0.5*vdd}
 
 * INPUT
 * Full-scale sine, 109.375 kHz, so the eight conversions spread over the range.
 vvin vin_source 0 sin(0.75 0.74 109.375k 0)
 rvin vin_source vin 50
 
-.save v(vdda) i(vvdda) v(vref) i(vvref)
+.save v(vdda) i(vvdda) v(vref) i(vvref) v(valid)
 .tran 1n 9.2075u
 
 .control
+* LOGIC
+* ngspice lowers the case of the deck, paths too, so the compiled logic is
+* linked into the run folder under a lower-case name.
+shell ln -sf $ROOT/build/rtl/coiboot_sar.vvp coiboot_sar.vvp
 run
 * eight whole conversions, after the first
 let analog = -v(vdda) * i(vvdda)
@@ -25,6 +30,11 @@ meas tran reference_w avg reference from=1.2075u to=9.2075u
 let vdda_uw = analog_w * 1e6
 let vref_uw = reference_w * 1e6
 let power_uw = vdda_uw + vref_uw
+
+* CONVERSIONS IN THE WINDOW
+* A parked converter draws almost nothing. The eighth valid in the window must
+* exist, or this measure fails and with it the run.
+meas tran eighth when v(valid)=half rise=8 from=1.2075u
 echo "vdda_uw = $&vdda_uw"
 echo "vref_uw = $&vref_uw"
 echo "power_uw = $&power_uw"

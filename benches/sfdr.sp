@@ -3,6 +3,7 @@ coiboot sampling SFDR near Nyquist
 .option num_threads=1
 .include spice/coiboot_analog.spice
 .include benches/lib/phases_stimulus.spice
+.include benches/lib/sfdr_codes.spice
 
 * INPUT
 * 15 cycles in 64 frames of 500 ns (468.75 kHz), 0.75 +- 0.74 V from 50 ohm.

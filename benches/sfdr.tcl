@@ -28,6 +28,11 @@ proc sfdr::sfdr_db {levels cycles} {
     if {$cycles < 1 || $cycles >= $count / 2} {
         error "sfdr: the fundamental bin $cycles is outside the record"
     }
+    foreach level $levels {
+        if {![string is double -strict $level]} {
+            error "sfdr: garbled level '$level'"
+        }
+    }
     set spectrum [math::fourier::dft $levels]
     set fundamental 0.0
     set spur 0.0

@@ -46,12 +46,20 @@ test sfdr-2.1 {a record that is not a power of two fails} -body {
     sfdr::sfdr_db [lrange [tone {19 -70}] 0 59] 15
 } -returnCodes error -match glob -result {sfdr: 60 samples*}
 
-test sfdr-2.2 {a pure tone with no spur fails} -body {
+test sfdr-1.6 {a pure tone reads far above any simulated record} -body {
+    expr {[sfdr::sfdr_db [tone {}] 15] > 200}
+} -result 1
+
+test sfdr-1.7 {a tone in the wrong bin reads as a spur over the fundamental} -body {
+    expr {[sfdr::sfdr_db [tone {}] 14] < -200}
+} -result 1
+
+test sfdr-2.2 {a record with no signal in the fundamental bin fails} -body {
     sfdr::sfdr_db [lrepeat 64 0.75] 15
-} -returnCodes error -match glob -result {sfdr: no signal*}
+} -returnCodes error -result {sfdr: no signal in bin 15}
 
 test sfdr-2.3 {a garbled level fails} -body {
     sfdr::sfdr_db [lreplace [tone {19 -70}] 3 3 0.7x] 15
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {sfdr: garbled level '0.7x'}
 
 cleanupTests

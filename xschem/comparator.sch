@@ -33,7 +33,7 @@ N 120 30 120 50 {lab=tail}
 C {devices/lab_pin.sym} 120 50 0 1 {name=l9 sig_type=std_logic lab=tail}
 N 120 0 140 0 {lab=vssa}
 C {devices/lab_pin.sym} 140 0 0 1 {name=l10 sig_type=std_logic lab=vssa}
-T {input pair, 3 mV sigma} 150 20 0 0 0.2 0.2 {}
+T {W 5 L 0.5: about 3 mV offset sigma by Pelgrom} 150 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2
 L=0.5
 W=5.0
@@ -56,7 +56,7 @@ N 420 30 420 50 {lab=tail}
 C {devices/lab_pin.sym} 420 50 0 1 {name=l13 sig_type=std_logic lab=tail}
 N 420 0 440 0 {lab=vssa}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l14 sig_type=std_logic lab=vssa}
-T {W L by Pelgrom} 450 20 0 0 0.2 0.2 {}
+T {matches M1} 450 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 160 0 0 {name=M0
 L=0.15
 W=4
@@ -79,7 +79,7 @@ N 270 190 270 210 {lab=vssa}
 C {devices/lab_pin.sym} 270 210 0 1 {name=l17 sig_type=std_logic lab=vssa}
 N 270 160 290 160 {lab=vssa}
 C {devices/lab_pin.sym} 290 160 0 1 {name=l18 sig_type=std_logic lab=vssa}
-T {tail switch} 300 180 0 0 0.2 0.2 {}
+T {W 4: tail current for a 7 ns decision at ss_cold} 300 180 0 0 0.2 0.2 {}
 T {KICKBACK CANCELLATION} -400 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=M27
 L=0.5
@@ -103,7 +103,7 @@ N -280 30 -280 50 {lab=clk}
 C {devices/lab_pin.sym} -280 50 0 1 {name=l21 sig_type=std_logic lab=clk}
 N -280 0 -260 0 {lab=vssa}
 C {devices/lab_pin.sym} -260 0 0 1 {name=l22 sig_type=std_logic lab=vssa}
-T {returns the pair's channel charge} -250 20 0 0 0.2 0.2 {}
+T {W 3.5: returns the pair channel charge, offset under 0.3 mV} -250 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 160 0 0 {name=M28
 L=0.5
 W=3.5
@@ -126,6 +126,7 @@ N -280 190 -280 210 {lab=clk}
 C {devices/lab_pin.sym} -280 210 0 1 {name=l25 sig_type=std_logic lab=clk}
 N -280 160 -260 160 {lab=vssa}
 C {devices/lab_pin.sym} -260 160 0 1 {name=l26 sig_type=std_logic lab=vssa}
+T {matches M27} -250 180 0 0 0.2 0.2 {}
 T {LATCH} 0 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -180 0 0 {name=M3
 L=0.15
@@ -149,7 +150,7 @@ N 120 -150 120 -130 {lab=di_n}
 C {devices/lab_pin.sym} 120 -130 0 1 {name=l29 sig_type=std_logic lab=di_n}
 N 120 -180 140 -180 {lab=vssa}
 C {devices/lab_pin.sym} 140 -180 0 1 {name=l30 sig_type=std_logic lab=vssa}
-T {latch n} 150 -160 0 0 0.2 0.2 {}
+T {W 2, L minimum: regeneration gain} 150 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -180 0 0 {name=M4
 L=0.15
 W=2
@@ -172,6 +173,7 @@ N 420 -150 420 -130 {lab=di_p}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l33 sig_type=std_logic lab=di_p}
 N 420 -180 440 -180 {lab=vssa}
 C {devices/lab_pin.sym} 440 -180 0 1 {name=l34 sig_type=std_logic lab=vssa}
+T {matches M3} 450 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -380 0 0 {name=M5
 L=0.15
 W=2
@@ -194,7 +196,7 @@ N 120 -410 120 -430 {lab=vdda}
 C {devices/lab_pin.sym} 120 -430 0 1 {name=l37 sig_type=std_logic lab=vdda}
 N 120 -380 140 -380 {lab=vdda}
 C {devices/lab_pin.sym} 140 -380 0 1 {name=l38 sig_type=std_logic lab=vdda}
-T {latch p} 150 -360 0 0 0.2 0.2 {}
+T {W 2: as strong as M3, so the outputs split evenly} 150 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -380 0 0 {name=M6
 L=0.15
 W=2
@@ -217,18 +219,20 @@ N 420 -410 420 -430 {lab=vdda}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l41 sig_type=std_logic lab=vdda}
 N 420 -380 440 -380 {lab=vdda}
 C {devices/lab_pin.sym} 440 -380 0 1 {name=l42 sig_type=std_logic lab=vdda}
+T {matches M5} 450 -360 0 0 0.2 0.2 {}
 T {INTEGRATION CAPACITORS} -400 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -400 0 0 {name=C1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 N -300 -430 -300 -450 {lab=di_n}
 C {devices/lab_pin.sym} -300 -450 0 1 {name=l43 sig_type=std_logic lab=di_n}
 N -300 -370 -300 -350 {lab=vssa}
 C {devices/lab_pin.sym} -300 -350 0 1 {name=l44 sig_type=std_logic lab=vssa}
-T {sets the integration time, noise} -280 -400 0 0 0.2 0.2 {}
+T {6 x 6 um: integration time for 0.3 mV noise, 8 x 8 failed the preset at ss_cold} -280 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -150 -400 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 N -150 -430 -150 -450 {lab=di_p}
 C {devices/lab_pin.sym} -150 -450 0 1 {name=l45 sig_type=std_logic lab=di_p}
 N -150 -370 -150 -350 {lab=vssa}
 C {devices/lab_pin.sym} -150 -350 0 1 {name=l46 sig_type=std_logic lab=vssa}
+T {matches C1} -130 -380 0 0 0.2 0.2 {}
 T {RESET} 700 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -380 0 0 {name=M7
 L=0.15
@@ -252,7 +256,7 @@ N 720 -410 720 -430 {lab=vdda}
 C {devices/lab_pin.sym} 720 -430 0 1 {name=l49 sig_type=std_logic lab=vdda}
 N 720 -380 740 -380 {lab=vdda}
 C {devices/lab_pin.sym} 740 -380 0 1 {name=l50 sig_type=std_logic lab=vdda}
-T {reset, minimum, off in evaluate} 750 -360 0 0 0.2 0.2 {}
+T {W 1: resets in well under a half clock, light load on outn} 750 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -380 0 0 {name=M8
 L=0.15
 W=1
@@ -275,6 +279,7 @@ N 920 -410 920 -430 {lab=vdda}
 C {devices/lab_pin.sym} 920 -430 0 1 {name=l53 sig_type=std_logic lab=vdda}
 N 920 -380 940 -380 {lab=vdda}
 C {devices/lab_pin.sym} 940 -380 0 1 {name=l54 sig_type=std_logic lab=vdda}
+T {as M7} 950 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -180 0 0 {name=M9
 L=0.15
 W=1
@@ -297,6 +302,7 @@ N 720 -210 720 -230 {lab=vdda}
 C {devices/lab_pin.sym} 720 -230 0 1 {name=l57 sig_type=std_logic lab=vdda}
 N 720 -180 740 -180 {lab=vdda}
 C {devices/lab_pin.sym} 740 -180 0 1 {name=l58 sig_type=std_logic lab=vdda}
+T {as M7} 750 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -180 0 0 {name=M10
 L=0.15
 W=1
@@ -319,6 +325,7 @@ N 920 -210 920 -230 {lab=vdda}
 C {devices/lab_pin.sym} 920 -230 0 1 {name=l61 sig_type=std_logic lab=vdda}
 N 920 -180 940 -180 {lab=vdda}
 C {devices/lab_pin.sym} 940 -180 0 1 {name=l62 sig_type=std_logic lab=vdda}
+T {as M7} 950 -160 0 0 0.2 0.2 {}
 T {ISOLATION INVERTERS} 1200 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -440 0 0 {name=M23
 L=0.15
@@ -342,7 +349,7 @@ N 1220 -470 1220 -490 {lab=vdda}
 C {devices/lab_pin.sym} 1220 -490 0 1 {name=l65 sig_type=std_logic lab=vdda}
 N 1220 -440 1240 -440 {lab=vdda}
 C {devices/lab_pin.sym} 1240 -440 0 1 {name=l66 sig_type=std_logic lab=vdda}
-T {fixed load on outp and outn, low threshold} 1250 -420 0 0 0.2 0.2 {}
+T {W 0.42: least load on outn, low threshold} 1250 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=M24
 L=0.15
 W=1
@@ -365,6 +372,7 @@ N 1220 -270 1220 -250 {lab=vssa}
 C {devices/lab_pin.sym} 1220 -250 0 1 {name=l69 sig_type=std_logic lab=vssa}
 N 1220 -300 1240 -300 {lab=vssa}
 C {devices/lab_pin.sym} 1240 -300 0 1 {name=l70 sig_type=std_logic lab=vssa}
+T {W 1: strong n, so it trips early in the decision} 1250 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -440 0 0 {name=M25
 L=0.15
 W=0.42
@@ -387,6 +395,7 @@ N 1520 -470 1520 -490 {lab=vdda}
 C {devices/lab_pin.sym} 1520 -490 0 1 {name=l73 sig_type=std_logic lab=vdda}
 N 1520 -440 1540 -440 {lab=vdda}
 C {devices/lab_pin.sym} 1540 -440 0 1 {name=l74 sig_type=std_logic lab=vdda}
+T {matches M23} 1550 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=M26
 L=0.15
 W=1
@@ -409,6 +418,7 @@ N 1520 -270 1520 -250 {lab=vssa}
 C {devices/lab_pin.sym} 1520 -250 0 1 {name=l77 sig_type=std_logic lab=vssa}
 N 1520 -300 1540 -300 {lab=vssa}
 C {devices/lab_pin.sym} 1540 -300 0 1 {name=l78 sig_type=std_logic lab=vssa}
+T {matches M24} 1550 -280 0 0 0.2 0.2 {}
 T {SR LATCH} 1900 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -440 0 0 {name=M11
 L=0.15
@@ -432,7 +442,7 @@ N 1920 -470 1920 -490 {lab=vdda}
 C {devices/lab_pin.sym} 1920 -490 0 1 {name=l81 sig_type=std_logic lab=vdda}
 N 1920 -440 1940 -440 {lab=vdda}
 C {devices/lab_pin.sym} 1940 -440 0 1 {name=l82 sig_type=std_logic lab=vdda}
-T {NOR latch, series p doubled} 1950 -420 0 0 0.2 0.2 {}
+T {W 2: series p doubled} 1950 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=M12
 L=0.15
 W=2
@@ -455,6 +465,7 @@ N 1920 -330 1920 -350 {lab=pq}
 C {devices/lab_pin.sym} 1920 -350 0 1 {name=l85 sig_type=std_logic lab=pq}
 N 1920 -300 1940 -300 {lab=vdda}
 C {devices/lab_pin.sym} 1940 -300 0 1 {name=l86 sig_type=std_logic lab=vdda}
+T {W 2: series p doubled} 1950 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -160 0 0 {name=M13
 L=0.15
 W=1
@@ -477,6 +488,7 @@ N 1920 -130 1920 -110 {lab=vssa}
 C {devices/lab_pin.sym} 1920 -110 0 1 {name=l89 sig_type=std_logic lab=vssa}
 N 1920 -160 1940 -160 {lab=vssa}
 C {devices/lab_pin.sym} 1940 -160 0 1 {name=l90 sig_type=std_logic lab=vssa}
+T {W 1: NOR pull-down, half the series p} 1950 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -160 0 0 {name=M14
 L=0.15
 W=1
@@ -499,6 +511,7 @@ N 2120 -130 2120 -110 {lab=vssa}
 C {devices/lab_pin.sym} 2120 -110 0 1 {name=l93 sig_type=std_logic lab=vssa}
 N 2120 -160 2140 -160 {lab=vssa}
 C {devices/lab_pin.sym} 2140 -160 0 1 {name=l94 sig_type=std_logic lab=vssa}
+T {W 1: NOR pull-down, half the series p} 2150 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -440 0 0 {name=M15
 L=0.15
 W=2
@@ -521,6 +534,7 @@ N 2420 -470 2420 -490 {lab=vdda}
 C {devices/lab_pin.sym} 2420 -490 0 1 {name=l97 sig_type=std_logic lab=vdda}
 N 2420 -440 2440 -440 {lab=vdda}
 C {devices/lab_pin.sym} 2440 -440 0 1 {name=l98 sig_type=std_logic lab=vdda}
+T {matches M11} 2450 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=M16
 L=0.15
 W=2
@@ -543,6 +557,7 @@ N 2420 -330 2420 -350 {lab=pqb}
 C {devices/lab_pin.sym} 2420 -350 0 1 {name=l101 sig_type=std_logic lab=pqb}
 N 2420 -300 2440 -300 {lab=vdda}
 C {devices/lab_pin.sym} 2440 -300 0 1 {name=l102 sig_type=std_logic lab=vdda}
+T {matches M12} 2450 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -160 0 0 {name=M17
 L=0.15
 W=1
@@ -565,6 +580,7 @@ N 2420 -130 2420 -110 {lab=vssa}
 C {devices/lab_pin.sym} 2420 -110 0 1 {name=l105 sig_type=std_logic lab=vssa}
 N 2420 -160 2440 -160 {lab=vssa}
 C {devices/lab_pin.sym} 2440 -160 0 1 {name=l106 sig_type=std_logic lab=vssa}
+T {matches M13} 2450 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -160 0 0 {name=M18
 L=0.15
 W=1
@@ -587,6 +603,7 @@ N 2620 -130 2620 -110 {lab=vssa}
 C {devices/lab_pin.sym} 2620 -110 0 1 {name=l109 sig_type=std_logic lab=vssa}
 N 2620 -160 2640 -160 {lab=vssa}
 C {devices/lab_pin.sym} 2640 -160 0 1 {name=l110 sig_type=std_logic lab=vssa}
+T {matches M14} 2650 -140 0 0 0.2 0.2 {}
 T {OUTPUT BUFFER} 1200 60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 160 0 0 {name=M19
 L=0.15
@@ -610,7 +627,7 @@ N 1320 130 1320 110 {lab=vdda}
 C {devices/lab_pin.sym} 1320 110 0 1 {name=l113 sig_type=std_logic lab=vdda}
 N 1320 160 1340 160 {lab=vdda}
 C {devices/lab_pin.sym} 1340 160 0 1 {name=l114 sig_type=std_logic lab=vdda}
-T {out is not qb} 1350 180 0 0 0.2 0.2 {}
+T {W 2: drives the kit buffer, p twice n} 1350 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=M20
 L=0.15
 W=1
@@ -633,6 +650,7 @@ N 1320 330 1320 350 {lab=vssa}
 C {devices/lab_pin.sym} 1320 350 0 1 {name=l117 sig_type=std_logic lab=vssa}
 N 1320 300 1340 300 {lab=vssa}
 C {devices/lab_pin.sym} 1340 300 0 1 {name=l118 sig_type=std_logic lab=vssa}
+T {W 1: half of M19 for equal edges} 1350 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 160 0 0 {name=M21
 L=0.15
 W=2
@@ -655,7 +673,7 @@ N 1720 130 1720 110 {lab=vdda}
 C {devices/lab_pin.sym} 1720 110 0 1 {name=l121 sig_type=std_logic lab=vdda}
 N 1720 160 1740 160 {lab=vdda}
 C {devices/lab_pin.sym} 1740 160 0 1 {name=l122 sig_type=std_logic lab=vdda}
-T {dummy, balances q and qb} 1750 180 0 0 0.2 0.2 {}
+T {matches M19, equal load on q and qb} 1750 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=M22
 L=0.15
 W=1
@@ -678,4 +696,5 @@ N 1720 330 1720 350 {lab=vssa}
 C {devices/lab_pin.sym} 1720 350 0 1 {name=l125 sig_type=std_logic lab=vssa}
 N 1720 300 1740 300 {lab=vssa}
 C {devices/lab_pin.sym} 1740 300 0 1 {name=l126 sig_type=std_logic lab=vssa}
-T {Generated by tools/gen/comparator.py, edit the script and rerun it rather than this file} -400 -720 0 0 0.3 0.3 {}
+
+T {matches M20} 1750 320 0 0 0.2 0.2 {}

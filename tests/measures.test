@@ -1,0 +1,67 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] passive.tcl]
+
+# PHASE SEPARATIONS
+# Two conversions, edges in ns. Each separation of the first is its own value,
+# so a swapped pair of measures shows; trk to hold is the least at 1.5 ns.
+proc phases {{drv_hold1 2.1} {trk_hold0 1.5}} {
+    set hold_fall1 [expr {1012 + $drv_hold1}]
+    set trk_fall0 264.4
+    set lines [list ".param vdd=1.8" "vvdda vdda 0 1.8" \
+        "vtrk_e trk_e 0 [passive::toggles 1.8 {262 950 1262 1950}]" \
+        "vdrv drv_en 0 [passive::toggles 1.8 {12 268.5 1012 1268.5}]" \
+        "vhold hold 0 [passive::toggles 1.8 [list 14.1 [expr {$trk_fall0 + $trk_hold0}] $hold_fall1 1265.9]]" \
+        "vtrk trk 0 [passive::toggles 0 [list 16.3 $trk_fall0 [expr {$hold_fall1 + 2.2}] 1264.4]]" \
+        "vpark park_d 0 [passive::toggles 1.8 {14.3 952.7 1014.3 1952.7}]" \
+        "vclk cmp_clk 0 [passive::toggles 0 {330 361 892 923 1330 1361}]" \
+        ".tran 50p 2072.5n"]
+    return [join $lines \n]
+}
+
+test phases-1.1 {each separation is read between its own edges} -body {
+    set text [passive::run benches/phases.sp [phases]]
+    lmap name {sep_drv_hold_ns sep_hold_trk_ns sep_drv_park_ns sep_trke_trk_ns sep_trk_hold_ns sep_hold_drv_ns sep_trke_park_ns sep_min_ns cmp_clk_high_ns} {
+        format %.2f [spicerun::figure $text $name]
+    }
+} -result {2.10 2.20 2.30 2.40 1.50 2.60 2.70 1.50 31.00}
+
+test phases-1.2 {the least separation is taken from the second conversion too} -body {
+    format %.2f [spicerun::figure [passive::run benches/phases.sp [phases 1.2]] sep_min_ns]
+} -result 1.20
+
+test phases-1.3 {hold rising before trk falls reads as a negative separation} -body {
+    format %.2f [spicerun::figure [passive::run benches/phases.sp [phases 2.1 -0.5]] sep_min_ns]
+} -result -0.50
+
+test phases-2.1 {a phase that never moves fails} -body {
+    passive::run benches/phases.sp [string map {{vtrk trk 0 pwl} {vtrk trk 0 0 ;}} [phases]]
+} -returnCodes error -match glob -result {ngspice:*}
+
+# POWER AVERAGE
+# vdda carries 10 uA for the first half of the window and 30 uA for the
+# second, 36 uW on average at 1.8 V; vref carries 5 uA at 1.5 V, 7.5 uW.
+proc power {valid_edges} {
+    set times {}
+    foreach k [lrange {0 1 2 3 4 5 6 7} 0 [expr {$valid_edges - 1}]] {
+        lappend times [expr {2150 + 1000 * $k}] [expr {2210 + 1000 * $k}]
+    }
+    set lines [list ".param vdd=1.8" ".csparam half=0.9" "vvdda vdda 0 1.8" \
+        "ivdda vdda 0 pwl(0 10u 5.2075u 10u 5.2076u 30u)" \
+        "vvref vref 0 1.5" "ivref vref 0 5u" \
+        "vvalid valid 0 [passive::toggles 0 $times]" \
+        ".tran 1n 9.2075u"]
+    return [join $lines \n]
+}
+
+test power-1.1 {supply and reference power averaged over the window} -body {
+    set text [passive::run benches/power.sp [power 8]]
+    lmap name {vdda_uw vref_uw power_uw} {format %.2f [spicerun::figure $text $name]}
+} -result {36.00 7.50 43.50}
+
+test power-2.1 {seven conversions in the window fail the run} -body {
+    passive::run benches/power.sp [power 7]
+} -returnCodes error -match glob -result {ngspice: Error: measure  eighth *out of interval}
+
+cleanupTests
