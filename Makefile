@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := sampler cdac cdac_driver comparator phase_gen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic clean setup test ramp signoff generate
+.PHONY: all netlists logic clean setup test ramp signoff generate crossings sfdr-reltol layout
 
 all: netlists logic
 
@@ -47,3 +47,12 @@ signoff: setup all
 generate:
 	tclsh xschem/cdac_gen.tcl
 	tclsh tools/sfdr_codes.tcl
+
+# RECORDS OUTSIDE CI
+# Each block's shortest bench at the crossings of the ranges, into doc/crossings.md.
+crossings: setup all
+	tclsh tools/crossings.tcl
+
+# The sfdr bench at reltol 1e-4 and 1e-5, into doc/sfdr_reltol.md.
+sfdr-reltol: setup all
+	tclsh tools/sfdr_reltol.tcl ss_cold

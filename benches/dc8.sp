@@ -4,7 +4,7 @@ coiboot eight DC inputs
 .include spice/coiboot_analog.spice
 .include spice/coiboot.spice
 .include benches/lib/converter.spice
-.model coiboot_sar_logic d_cosim simulation="ivlng" sim_args=["coiboot_sar.vvp"]
+.model coiboot_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/coiboot_sar.vvp"]
 
 * INPUT
 * 0.05 + 0.2 k V, each level set in the middle of the conversion before its own.
@@ -18,10 +18,6 @@ rvin vin_source vin 50
 .tran 1n 8.45u
 
 .control
-* LOGIC
-* ngspice lowers the case of the deck, paths too, so the compiled logic is
-* linked into the run folder under a lower-case name.
-shell ln -sf $ROOT/build/rtl/coiboot_sar.vvp coiboot_sar.vvp
 run
 set wr_singlescale
 set wr_vecnames

@@ -4,7 +4,7 @@ coiboot power at typical
 .include spice/coiboot_analog.spice
 .include spice/coiboot.spice
 .include benches/lib/converter.spice
-.model coiboot_sar_logic d_cosim simulation="ivlng" sim_args=["coiboot_sar.vvp"]
+.model coiboot_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/coiboot_sar.vvp"]
 .csparam supply={vdd}
 .csparam half={0.5*vdd}
 
@@ -17,10 +17,6 @@ rvin vin_source vin 50
 .tran 1n 9.2075u
 
 .control
-* LOGIC
-* ngspice lowers the case of the deck, paths too, so the compiled logic is
-* linked into the run folder under a lower-case name.
-shell ln -sf $ROOT/build/rtl/coiboot_sar.vvp coiboot_sar.vvp
 run
 * eight whole conversions, after the first
 let analog = -v(vdda) * i(vvdda)

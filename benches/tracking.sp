@@ -4,7 +4,7 @@ coiboot tracking after full-scale steps
 .include spice/coiboot_analog.spice
 .include spice/coiboot.spice
 .include benches/lib/converter.spice
-.model coiboot_sar_logic d_cosim simulation="ivlng" sim_args=["coiboot_sar.vvp"]
+.model coiboot_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/coiboot_sar.vvp"]
 .csparam half={0.5*vdd}
 
 * INPUT
@@ -18,10 +18,6 @@ rvin vin_source vin 50
 .tran 1n 2.6u
 
 .control
-* LOGIC
-* ngspice lowers the case of the deck, paths too, so the compiled logic is
-* linked into the run folder under a lower-case name.
-shell ln -sf $ROOT/build/rtl/coiboot_sar.vvp coiboot_sar.vvp
 run
 * Both are read at their sources, so the drops across 50 ohm and 1 kohm count.
 let top_offset = v(xdut.xanalog.top) - v(vcm_source)
