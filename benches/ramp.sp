@@ -14,7 +14,8 @@ rvin vin_source vin 50
 
 .save v(vin_source) v(xdut.xanalog.trk_e) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5)
 + v(code4) v(code3) v(code2) v(code1) v(code0)
-.tran 1n 32.5u
+* TMAX of 5 ns: ngspice otherwise caps the internal step at the 1 ns print step
+.tran 1n 32.5u 0 5n
 
 .control
 run
