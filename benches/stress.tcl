@@ -224,16 +224,23 @@ proc stress::probes {devices} {
             diode { set junctions {0 1} }
             default { set junctions {} }
         }
+        # an nfet whose body is not the substrate sits in a p-well inside a
+        # deep n-well at vdda (-2), whose junction no netlist carries
+        if {$kind eq "nmos" && [lindex $vectors 3] ne "0"} {
+            lappend junctions 3 -2
+        }
         foreach {anode cathode} $junctions {
-            set p [expr {$anode < 0 ? "0" : [lindex $vectors $anode]}]
-            set n [lindex $vectors $cathode]
+            set p [expr {$anode == -1 ? "0" : [lindex $vectors $anode]}]
+            set n [expr {$cathode == -2 ? "v(vdda)" : [lindex $vectors $cathode]}]
             if {$p eq $n || [dict exists $seen [list junction $p $n]]} {
                 continue
             }
             dict set seen [list junction $p $n] 1
             incr count
             lappend lines "let probe$count = vecmax($p - $n)"
-            lappend lines "echo junction $name [expr {$anode < 0 ? 0 : [lindex $nodes $anode]}] [lindex $nodes $cathode] \$&probe$count"
+            set anode_name [expr {$anode == -1 ? 0 : [lindex $nodes $anode]}]
+            set cathode_name [expr {$cathode == -2 ? "deep_n_well" : [lindex $nodes $cathode]}]
+            lappend lines "echo junction $name $anode_name $cathode_name \$&probe$count"
         }
     }
     return $lines
@@ -308,9 +315,6 @@ proc stress::deck {devices} {
     lappend lines ".save [join $saves { }]" ".tran 0.5n 6.3u" ""
     lappend lines ".control" "run"
     lappend lines {*}[probes $devices]
-    # the deep n-well sits at vdda, and the stand-in for its junction cannot conduct
-    lappend lines "let well = vecmax(v(xdut.xanalog.pwell) - v(vdda))"
-    lappend lines "echo junction deep_n_well pwell vdda \$&well"
     lappend lines "let closed = v(xdut.xanalog.trk_e) gt half"
     lappend lines "let top_gap = abs(v(xdut.xanalog.top) - v(vcm)) * closed"
     lappend lines "meas tran top_vcm_worst max top_gap"

@@ -36,9 +36,9 @@ test stress-1.4 {kit devices of coiboot_analog are judged, plain wire loads are 
     lsearch -all -inline -glob [lmap device [devices] {lindex $device 0}] xanalog.*
 } -result {xanalog.xcwell}
 
-test stress-1.5 {nfet junctions run from bulk, pfet junctions into bulk and from substrate} -body {
+test stress-1.5 {nfet junctions run from bulk and from a p-well into its deep n-well, pfet junctions into bulk and from substrate} -body {
     lsearch -all -inline -regexp [stress::probes [devices]] {vecmax\((v|0 )}
-} -result {{let probe8 = vecmax(v(xdut.xanalog.pwell) - v(xdut.b9_out))} {let probe9 = vecmax(v(xdut.xanalog.pwell) - v(vin))} {let probe13 = vecmax(v(xdut.xanalog.xsampler.boost) - v(xdut.xanalog.xsampler.cbt))} {let probe14 = vecmax(0 - v(xdut.xanalog.xsampler.cbt))} {let probe19 = vecmax(0 - v(xdut.b9_out))}}
+} -result {{let probe8 = vecmax(v(xdut.xanalog.pwell) - v(xdut.b9_out))} {let probe9 = vecmax(v(xdut.xanalog.pwell) - v(vin))} {let probe10 = vecmax(v(xdut.xanalog.pwell) - v(vdda))} {let probe14 = vecmax(v(xdut.xanalog.xsampler.boost) - v(xdut.xanalog.xsampler.cbt))} {let probe15 = vecmax(0 - v(xdut.xanalog.xsampler.cbt))} {let probe20 = vecmax(0 - v(xdut.b9_out))}}
 
 test stress-1.6 {a pair or junction already probed under another device is not probed again} -body {
     llength [lsearch -all -glob [stress::probes [devices]] {echo * xsampler.XM4 *}]
