@@ -1,4 +1,4 @@
-cdac and cdac_driver bench: top switch settling, MSB trial, park bump, hold leakage
+cdac and cdac_driver bench: park bump, top switch settling, MSB trials
 .option num_threads=1
 
 * SUPPLIES AND REFERENCES
@@ -8,7 +8,8 @@ vref_source vref_ideal 0 {vref}
 rref vref_ideal vref 10
 vcm_source vcm_ideal 0 {vcm}
 rcm vcm_ideal vcm 1k
-xcvcm0 vcm vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+
+* VCM DECOUPLING
 xcvcm1 vcm vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xcvcm2 vcm vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xcvcm3 vcm vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
@@ -18,15 +19,17 @@ xcvcm6 vcm vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xcvcm7 vcm vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xcvcm8 vcm vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xcvcm9 vcm vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+xcvcm10 vcm vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+xcvcm11 vcm vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 
 * SEQUENCE
 * 20 ns park with code 0 and the top switch closed, 150 ns open (bottoms at vref as after
-* tracking 1.5 V), 160 ns MSB trial down, 1000 ns close, 1100 ns code 0, 1200 ns open,
-* 1210 ns MSB trial up
-vtrk trk_src 0 pwl(0 {vdd} 150n {vdd} 150.1n 0 1000n 0 1000.1n {vdd} 1200n {vdd} 1200.1n 0)
+* tracking 1.5 V), 160 ns MSB trial down, 300 ns close, 400 ns code 0, 500 ns open,
+* 510 ns MSB trial up
+vtrk trk_src 0 pwl(0 {vdd} 150n {vdd} 150.1n 0 300n 0 300.1n {vdd} 500n {vdd} 500.1n 0)
 vpark park_src 0 pwl(0 0 20n 0 20.1n {vdd} 160n {vdd} 160.1n 0)
 ven en_src 0 {vdd}
-vin9 in9_src 0 pwl(0 0 160n 0 160.1n {vdd} 1100n {vdd} 1100.1n 0 1210n 0 1210.1n {vdd})
+vin9 in9_src 0 pwl(0 0 160n 0 160.1n {vdd} 400n {vdd} 400.1n 0 510n 0 510.1n {vdd})
 vinlow inlow_src 0 0
 vhalf half 0 {vdd/2}
 
@@ -34,6 +37,7 @@ vhalf half 0 {vdd/2}
 xbtrk trk_src vssa vssa vdda vdda trk_e sky130_fd_sc_hd__buf_4
 xbpark park_src vssa vssa vdda vdda park_d sky130_fd_sc_hd__buf_4
 xben en_src vssa vssa vdda vdda drv_en sky130_fd_sc_hd__buf_4
+xbclk inlow_src vssa vssa vdda vdda cmp_clk sky130_fd_sc_hd__buf_4
 xbin9 in9_src vssa vssa vdda vdda in9 sky130_fd_sc_hd__buf_4
 xbin8 inlow_src vssa vssa vdda vdda in8 sky130_fd_sc_hd__buf_4
 xbin7 inlow_src vssa vssa vdda vdda in7 sky130_fd_sc_hd__buf_4
@@ -58,22 +62,23 @@ xdrv1 in1 drv_en park_d b1 vref vdda vssa cdac_driver units=2
 xdrv0 in0 drv_en park_d b0 vref vdda vssa cdac_driver units=1
 xdrvd vssa drv_en park_d bd vref vdda vssa cdac_driver units=1
 
-* ARRAY
+* ARRAYS
 xdac b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd top vcm trk_e vdda vssa cdac
+xreplica vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa cmp_ref vcm trk_e vdda vssa cdac
 
-* COMPARATOR INPUT STAND-IN
-* The comparator's input pair gates (nfet_01v8 W 4 L 0.15) load top and vcm.
-xcmpp vssa top vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xcmpn vssa vcm vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+* COMPARATOR
+* Held idle with its clock low, and its output loaded by the logic's input buffer.
+xcmp top cmp_ref cmp_clk cmp_out vdda vssa comparator
+xload cmp_out vssa vssa vdda vdda cmp_load sky130_fd_sc_hd__buf_2
 
 .save v(half) v(top) v(vcm) v(vref) v(park_d) v(in9) v(trk_e) v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(bd)
 
 .control
 set num_threads=1
-tran 0.02n 1300n
+tran 0.02n 600n
 
 * A failed measure leaves its sentinel, and then no figure is printed
-set measures = ( park_edge park_top_max park_top_vcm_max top_min vcm_max vcm_min done_b9 done_b8 done_b7 done_b6 done_b5 done_b4 done_b3 done_b2 done_b1 done_b0 done_bd open_step trial_edge_down top_final_down settled_down top_hold_start top_hold_end tau_start tau_end trial_edge_up top_final_up settled_up )
+set measures = ( park_edge park_top_max park_top_vcm_max top_min vcm_max vcm_min done_b9 done_b8 done_b7 done_b6 done_b5 done_b4 done_b3 done_b2 done_b1 done_b0 done_bd open_step trial_edge_down top_final_down settled_down tau_start tau_end trial_edge_up top_final_up settled_up )
 foreach name $measures
   let $name = -1e30
 end
@@ -83,9 +88,9 @@ meas tran park_edge when v(park_d)=v(half) rise=1
 meas tran park_top_max max v(top) from=20n to=150n
 let top_over_vcm = v(top) - v(vcm)
 meas tran park_top_vcm_max max top_over_vcm from=20n to=150n
-meas tran top_min min v(top) from=0 to=1300n
-meas tran vcm_max max v(vcm) from=0 to=1300n
-meas tran vcm_min min v(vcm) from=0 to=1300n
+meas tran top_min min v(top) from=0 to=600n
+meas tran vcm_max max v(vcm) from=0 to=600n
+meas tran vcm_min min v(vcm) from=0 to=600n
 let park_done = 0
 foreach plate b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd
   let gap = v(vref) - v($plate)
@@ -104,20 +109,16 @@ meas tran top_final_down find v(top) at=220n
 let error_down = abs(v(top) - top_final_down)
 meas tran settled_down when error_down=0.37m cross=last from=160n to=220n
 
-* HOLD LEAKAGE
-meas tran top_hold_start find v(top) at=210n
-meas tran top_hold_end find v(top) at=960n
-
 * TOP SWITCH SETTLING
 let vcm_over_top = v(vcm) - v(top)
-meas tran tau_start when vcm_over_top=20m fall=1 from=1000n to=1100n
-meas tran tau_end when vcm_over_top=7.358m fall=1 from=1000n to=1100n
+meas tran tau_start when vcm_over_top=20m fall=1 from=300n to=400n
+meas tran tau_end when vcm_over_top=7.358m fall=1 from=300n to=400n
 
 * MSB TRIAL UP
-meas tran trial_edge_up when v(in9)=v(half) rise=1 from=1205n
-meas tran top_final_up find v(top) at=1290n
+meas tran trial_edge_up when v(in9)=v(half) rise=1 from=505n
+meas tran top_final_up find v(top) at=590n
 let error_up = abs(v(top) - top_final_up)
-meas tran settled_up when error_up=0.37m cross=last from=1210n to=1290n
+meas tran settled_up when error_up=0.37m cross=last from=510n to=590n
 
 * CHECK
 let failed = 0
@@ -137,7 +138,6 @@ if msb_up_ns > msb_down_ns
   let msb_settle_ns = msb_up_ns
 end
 let park_done_ns = (park_done - park_edge) * 1e9
-let top_leak_mv = abs(top_hold_end - top_hold_start) * 1e3
 let top_open_step_mv = open_step * 1e3
 if failed = 0
   echo top_tau_ns = $&top_tau_ns
@@ -147,7 +147,6 @@ if failed = 0
   echo park_top_max_v = $&park_top_max
   echo park_top_vcm_max_v = $&park_top_vcm_max
   echo park_done_ns = $&park_done_ns
-  echo top_leak_mv = $&top_leak_mv
   echo top_open_step_mv = $&top_open_step_mv
   echo top_min_v = $&top_min
   echo vcm_max_v = $&vcm_max

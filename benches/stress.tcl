@@ -315,7 +315,10 @@ proc stress::deck {devices} {
     lappend lines ".save [join $saves { }]" ".tran 0.5n 6.3u" ""
     lappend lines ".control" "run"
     lappend lines {*}[probes $devices]
-    lappend lines "let closed = v(xdut.xanalog.trk_e) gt half"
+    # The gap is judged once reset ends at 200 ns. Before that top starts from
+    # the operating point of a floating node, and the first closing pulls it to
+    # vcm whatever the design.
+    lappend lines "let closed = (v(xdut.xanalog.trk_e) gt half) * (time gt 200n)"
     lappend lines "let top_gap = abs(v(xdut.xanalog.top) - v(vcm)) * closed"
     lappend lines "meas tran top_vcm_worst max top_gap"
     lappend lines "let gap = vecmax(top_gap)"

@@ -82,23 +82,45 @@ foreach {kind net} {ipin b9 ipin b8 ipin b7 ipin b6 ipin b5 ipin b4 ipin b3 ipin
 
 # TOP SWITCH
 note 200 -960 "TOP SWITCH" 0.3
-mos nfet_01v8_lvt MSWITCH 240 -860 top trk_e vcm vssa 36 6 0.15 nfet_01v8_lvt
-note 290 -900 "LVT because a plain nfet_01v8 at vcm = 0.8 V is near weak inversion at ss_cold.
-W 36 um, 430 ohm at ss_cold, so R x 7 pF (cap high) is about 3 ns.
-Off at ff_hot it leaks about 1.2 nA, 0.2 mV on top over 750 ns.
-L 0.15 keeps the gate charge, and so the injection, small."
-mos pfet_01v8 MSWITCHP 240 -580 top trk_e_b vcm vdda 10 2 0.15 pfet_01v8
-note 290 -620 "PMOS half of the switch carries the park current. When the bottoms rise with
-the switch closed, top is the PMOS source, so it turns on hard exactly when the
-LVT NMOS (source at vcm) saturates. W 10 um sinks about 1 mA at top = vcm + 0.4 V
-at ss_cold. Off it sees Vsg below zero for top up to 1.55 V."
-mos nfet_01v8_lvt MDUMMY 240 -700 top trk_e_b top vssa 18 3 0.15 nfet_01v8_lvt
+mos nfet_01v8_lvt MSWITCH 240 -860 top switch_on vcm switch_well 60 10 0.25 nfet_01v8_lvt
+note 290 -900 "LVT in its own p-well (deep n-well at vdda), held at vcm while closed. With its body
+at vssa, W 60 is about 10 kohm at ss_cold once parking lifts vcm to 0.95 V; with the body
+at vcm it is 0.45 kohm there and 90 ohm at vcm = 0.8 V.
+L 0.25, because it leaks a tenth of L 0.15 at ff_hot with the same drive at ss_cold:
+about 0.4 nA with top at 0.085 V, 0.05 mV over 750 ns."
+mos pfet_01v8 MSWITCHP 240 -580 top trk_e_b vcm vdda 80 16 0.2 pfet_01v8
+note 290 -620 "Carries the park current once top rises above vcm. W 80 sinks 0.5 mA at
+top = vcm + 0.35 V, vcm = 0.9 V, ss_cold. L 0.2, because L 0.15 leaks 11 nA per
+10 um at ff, 1.6 V, 110 C with top at 1.5 V; W 80 at L 0.2 leaks 0.1 to 0.4 nA
+for top between 1.5 and 1.55 V."
+mos nfet_01v8_lvt MDUMMY 240 -700 top switch_off top switch_well 30 5 0.25 nfet_01v8_lvt
 note 290 -740 "Half-width dummy on the inverted gate takes back the channel
 charge and gate overlap that MSWITCH leaves on top when it opens."
-mos pfet_01v8 MINVP 760 -860 trk_e_b trk_e vdda vdda 1 1 0.15 pfet_01v8
-mos nfet_01v8 MINVN 760 -740 trk_e_b trk_e vssa vssa 0.5 1 0.15 nfet_01v8
-note 810 -800 "Inverter for the dummy and PMOS gates,
-small: about 60 fF of load"
+mos pfet_01v8 MINVP 760 -860 trk_e_b trk_e vdda vdda 4 1 0.15 pfet_01v8
+mos nfet_01v8 MINVN 760 -740 trk_e_b trk_e vssa vssa 2 1 0.15 nfet_01v8
+mos pfet_01v8 MINV2P 900 -860 switch_on trk_e_b vdda vdda 4 1 0.15 pfet_01v8
+mos nfet_01v8 MINV2N 900 -740 switch_on trk_e_b vssa vssa 12 4 0.15 nfet_01v8
+mos pfet_01v8 MINV3P 1040 -860 switch_off switch_on vdda vdda 6 2 0.15 pfet_01v8
+mos nfet_01v8 MINV3N 1040 -740 switch_off switch_on vssa vssa 3 1 0.15 nfet_01v8
+note 760 -680 "The PMOS opens one inverter ahead of the NMOS, which is the last to open and
+so sets the sampled charge. Its own dummy and the well follow one inverter later.
+The NMOS gate falls in about 0.1 ns, because the slower the edge, the more its charge
+differs between this array (bottoms on the fingers) and the reference array (bottoms
+grounded): 5.0, 1.1 and 0.7 mV of offset at ff_hot for an n-side of 0.5 um (L 0.5),
+2 um and 12 um. trk_e itself loads only the first inverter."
+
+# SWITCH WELL
+note 1200 -760 "SWITCH WELL" 0.3
+mos nfet_01v8_lvt MWELLTIE 1240 -660 vcm switch_on switch_well switch_well 1 1 0.15 nfet_01v8_lvt
+note 1290 -700 "Minimum, only the well's junctions
+to charge (about 60 fF)"
+mos nfet_01v8 MWELLGND 1640 -660 switch_well switch_off vssa vssa 1 1 0.15 nfet_01v8
+note 1690 -700 "Grounds the well while the switch is open, so that top can fall to 0.05 V
+with the drain junction reverse biased. It lies outside the well, and its gate
+rises one inverter after the switch's gate falls, so the well follows the switch."
+mim CWELL 2240 -660 switch_well vdda 5.00
+note 2290 -700 "Stands in for the p-well to deep n-well junction (about 120 um2),
+because the kit's diode_pw2dn stalls the transient"
 
 # WIRE LOADS
 note 1200 -960 "WIRE LOADS" 0.3
