@@ -64,4 +64,39 @@ test power-2.1 {seven conversions in the window fail the run} -body {
     passive::run benches/power.sp [power 7]
 } -returnCodes error -match glob -result {ngspice: Error: measure  eighth *out of interval}
 
+# TOP SWITCH AND TRIALS
+# top settles down by 0.7 V from 160 ns with tau_down, back to vcm from 300 ns
+# with a 3 ns time constant, and up by 0.7 V from 510 ns with tau_up. Parking
+# lifts it 0.3 V over vcm and leaves a 5 mV step at the opening.
+proc cdac {tau_down tau_up} {
+    set plates {}
+    foreach plate {b8 b7 b6 b5 b4 b3 b2 b1 b0 bd} {
+        lappend plates "v$plate $plate 0 pwl(0 0 20n 0 30n 1.49 31n 1.5)"
+    }
+    set lines [list ".param vdd=1.8" "vhalf half 0 0.9" "vvcm vcm 0 0.8" "vvref vref 0 1.5" \
+        "vpark park_d 0 pwl(0 0 20n 0 20.1n 1.8 160n 1.8 160.1n 0)" \
+        "vin9 in9 0 pwl(0 0 160n 0 160.1n 1.8 400n 1.8 400.1n 0 510n 0 510.1n 1.8)" \
+        "vb9 b9 0 pwl(0 0 20n 0 45n 1.49 46n 1.5)" {*}$plates \
+        "vbump bump vcm pwl(0 0 30n 0 40n 0.3 100n 0.005 159.5n 0.005 159.6n 0)" \
+        "vdown down bump exp(0 -0.7 160.05n ${tau_down}n 300n 3n)" \
+        "vup top down exp(0 0.7 510.05n ${tau_up}n 1u 1n)" \
+        ".tran 0.02n 600n"]
+    return [join $lines \n]
+}
+
+test cdac-1.1 {top switch tau, trial settling, park bump and park time, the up trial slower} -body {
+    set text [passive::run benches/cdac.sp [cdac 2 2.5]]
+    lmap name {top_tau_ns msb_down_settle_ns msb_up_settle_ns msb_settle_ns park_top_vcm_max_v park_done_ns top_open_step_mv top_min_v} {
+        format %.2f [spicerun::figure $text $name]
+    }
+} -result {3.00 15.09 18.86 18.86 0.30 24.95 5.00 0.10}
+
+test cdac-1.2 {the down trial slower} -body {
+    format %.2f [spicerun::figure [passive::run benches/cdac.sp [cdac 3 2]] msb_settle_ns]
+} -result 22.64
+
+test cdac-2.1 {a top switch that never closes prints no figure} -body {
+    spicerun::figure [passive::run benches/cdac.sp [string map {{300n 3n} {1u 3n}} [cdac 2 2.5]]] top_tau_ns
+} -returnCodes error -match glob -result {ngspice*}
+
 cleanupTests
