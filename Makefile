@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists logic clean setup test ramp signoff generate crossings sfdr-reltol layout
 
-all: netlists logic
+all: netlists logic layout
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
@@ -19,6 +19,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 clean:
 	rm -rf build
+
+# SAMPLER LAYOUT
+# Magic reads the script from standard input's end, so it exits after a Tcl
+# error; the script deletes the old GDS first, so a failed run leaves none.
+layout: build/layout/sampler.gds
+
+build/layout/sampler.gds: layout/sampler.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sampler.tcl < /dev/null
+	@test -s $@
 
 # SAR LOGIC FOR D_COSIM
 logic: build/rtl/coiboot_sar.vvp

@@ -5,10 +5,12 @@
 xsampler vin b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd trk trk_b hold pwell vdda vssa sampler
 
 * P-WELL JUNCTION
-* The kit's diode_pw2dn stalls ngspice's time step in transient, so the
-* junction of the 60 x 12 um well (720 um2, 144 um) is carried by a MIM of its
-* zero-bias capacitance, about 320 fF. Its bias is checked in the stress bench.
-xcwell pwell vdda sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+* The kit's diode_pw2dn stalls ngspice's time step in transient (the deck in
+* tests/cases/well_diode_stall.sp), so the junction of the drawn 20.5 x 17.2 um
+* well (352.6 um2, 75.4 um) is carried by a MIM of its zero-bias capacitance,
+* about 122 fF at tt less the 42 fF of well overlap that the extraction of the
+* drawn sampler already holds. Its bias is checked in the stress bench.
+xcwell pwell vdda sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * CAPACITOR ARRAY
 xcdac b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd top vcm trk_e vdda vssa cdac

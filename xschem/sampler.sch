@@ -283,10 +283,10 @@ C {lab_pin.sym} -820 420 0 0 {name=l103 sig_type=std_logic lab=trk}
 C {lab_pin.sym} -780 420 0 1 {name=l104 sig_type=std_logic lab=vdda}
 T {W 4: on only after trk falls} -730 400 0 0 0.2 0.2 {}
 T {FLOATING LATCH, RAMP AND DISCHARGE} -350 -820 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -700 0 0 {name=Ckick model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -700 0 0 {name=Ckick model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} -300 -730 0 0 {name=l105 sig_type=std_logic lab=kick}
 C {lab_pin.sym} -300 -670 0 0 {name=l106 sig_type=std_logic lab=pgate}
-T {about 80 fF: lifts pgate by about 0.8 vdda} -270 -720 0 0 0.2 0.2 {}
+T {10 x 10 um, about 210 fF: flips the latch against 25 fF of extracted wiring on pgate} -270 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -300 -550 0 0 {name=MPpgup W=3 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -367,10 +367,6 @@ C {lab_pin.sym} -280 530 0 1 {name=l136 sig_type=std_logic lab=cbot}
 C {lab_pin.sym} -320 500 0 0 {name=l137 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} -280 500 0 1 {name=l138 sig_type=std_logic lab=pwell}
 T {W 1.5: gate to cbot within 1 ns, then to vssa in hold} -230 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 650 0 0 {name=Cwire model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -300 620 0 0 {name=l139 sig_type=std_logic lab=gate}
-C {lab_pin.sym} -300 680 0 0 {name=l140 sig_type=std_logic lab=pwell}
-T {gate route over the well, about 10 fF estimate} -270 630 0 0 0.2 0.2 {}
 T {P-WELL SWITCHES} 150 -820 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -700 0 0 {name=MNtie W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
