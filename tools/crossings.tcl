@@ -6,15 +6,18 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 set corners {ss_hot ff_cold ff_hot_low ss_passives_low ff_passives_high}
-set benches {sampler ron cdac cmp_noise cmp_offset phases}
-if {[llength $argv] > 0} {
+set benches {sampler ron cdac top_leak cmp_noise cmp_offset phases}
+# -record writes the record from the runs already in build/crossings;
+# bench names run only those benches
+set record_only [expr {[lindex $argv 0] eq "-record"}]
+if {!$record_only && [llength $argv] > 0} {
     set benches $argv
 }
 set jobs 4
 
 # RUNS
 set queue {}
-foreach bench $benches {
+foreach bench [expr {$record_only ? {} : $benches}] {
     foreach corner $corners {
         lappend queue [list $bench $corner]
     }
@@ -50,7 +53,7 @@ while {[llength $queue] > 0 || [llength $running] > 0} {
 
 # RECORD
 set lines [list "# Crossings" "" \
-    "Each block's shortest bench at the crossings of the specification's ranges, on the schematic. Made by `make crossings` (`tclsh tools/crossings.tcl`), which runs `signoff sim benches/crossings.toml BENCH --corner CORNER` for each pair below. The corners are defined in benches/crossings.toml." "" \
+    "Each block's shortest bench at the crossings of the specification's ranges, with the sampler extracted from its layout and every other block on the schematic (the status column of each table reads "on the schematic" for every row). Made by `make crossings` (`tclsh tools/crossings.tcl`), which runs `signoff sim benches/crossings.toml BENCH --corner CORNER` for each pair below. The corners are defined in benches/crossings.toml." "" \
     "| corner | process | supply | temperature | resistors and capacitors |" "|---|---|---|---|---|" \
     "| ss_hot | ss | 1.6 V | 110 C | high |" "| ff_cold | ff | 1.98 V | -20 C | low |" \
     "| ff_hot_low | ff | 1.6 V | 110 C | low |" "| ss_passives_low | ss | 1.6 V | -20 C | low |" \
@@ -59,10 +62,12 @@ foreach bench $benches {
     lappend lines "## $bench" ""
     set header 0
     foreach corner $corners {
-        set error [dict get $results [list $bench $corner]]
+        set error [expr {[dict exists $results [list $bench $corner]] ? [dict get $results [list $bench $corner]] : ""}]
         set table build/crossings/${bench}_$corner/spec/table.md
-        if {$error ne "" || ![file exists $table]} {
-            lappend lines "" "The run at $corner failed: [string trim [lindex [split [string trim $error] \n] end]]" ""
+        # signoff sim exits non-zero on a missed row too, so only a run that
+        # left no table has failed
+        if {![file exists $table]} {
+            lappend lines "" "The run at $corner left no table: [string trim [lindex [split [string trim $error] \n] end]]" ""
             continue
         }
         set channel [open $table r]

@@ -87,15 +87,16 @@ note 290 -900 "LVT in its own p-well (deep n-well at vdda), held at vcm while cl
 at vssa, W 60 is about 10 kohm at ss_cold once parking lifts vcm to 0.95 V; with the body
 at vcm it is 0.45 kohm there and 90 ohm at vcm = 0.8 V.
 L 0.25, because it leaks a tenth of L 0.15 at ff_hot with the same drive at ss_cold:
-about 0.4 nA with top at 0.085 V, 0.05 mV over 750 ns."
+top drifts 0.11 mV over 750 ns from 0.07 V at ff_hot."
+note 290 -760 "No dummy on top. A dummy is on while the switch is open, and its channel
+fades as top rises through the trial (100 to 33 fF from 0.1 to 1.5 V at tt),
+which cost 14 dB of SFDR. The reference array's own switch takes the opening charge."
 mos pfet_01v8 MSWITCHP 240 -580 top trk_e_b vcm vdda 80 16 0.2 pfet_01v8
 note 290 -620 "Carries the park current once top rises above vcm. W 80 sinks 0.5 mA at
 top = vcm + 0.35 V, vcm = 0.9 V, ss_cold. L 0.2, because L 0.15 leaks 11 nA per
 10 um at ff, 1.6 V, 110 C with top at 1.5 V; W 80 at L 0.2 leaks 0.1 to 0.4 nA
-for top between 1.5 and 1.55 V."
-mos nfet_01v8_lvt MDUMMY 240 -700 top switch_off top switch_well 30 5 0.25 nfet_01v8_lvt
-note 290 -740 "Half-width dummy on the inverted gate takes back the channel
-charge and gate overlap that MSWITCH leaves on top when it opens."
+for top between 1.5 and 1.55 V. Its drain junction grows as top rises while the NMOS's
+shrinks, so the open switch adds a nearly flat 53 to 57 fF to top at tt."
 mos pfet_01v8 MINVP 760 -860 trk_e_b trk_e vdda vdda 4 1 0.15 pfet_01v8
 mos nfet_01v8 MINVN 760 -740 trk_e_b trk_e vssa vssa 2 1 0.15 nfet_01v8
 mos pfet_01v8 MINV2P 900 -860 switch_on trk_e_b vdda vdda 4 1 0.15 pfet_01v8
@@ -103,7 +104,7 @@ mos nfet_01v8 MINV2N 900 -740 switch_on trk_e_b vssa vssa 12 4 0.15 nfet_01v8
 mos pfet_01v8 MINV3P 1040 -860 switch_off switch_on vdda vdda 6 2 0.15 pfet_01v8
 mos nfet_01v8 MINV3N 1040 -740 switch_off switch_on vssa vssa 3 1 0.15 nfet_01v8
 note 760 -680 "The PMOS opens one inverter ahead of the NMOS, which is the last to open and
-so sets the sampled charge. Its own dummy and the well follow one inverter later.
+so sets the sampled charge. The well ground follows one inverter later.
 The NMOS gate falls in about 0.1 ns, because the slower the edge, the more its charge
 differs between this array (bottoms on the fingers) and the reference array (bottoms
 grounded): 5.0, 1.1 and 0.7 mV of offset at ff_hot for an n-side of 0.5 um (L 0.5),
