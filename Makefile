@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := sampler cdac cdac_driver comparator phase_gen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic clean setup test ramp signoff generate crossings sfdr-reltol layout
+.PHONY: all netlists logic clean setup test ramp signoff generate crossings sfdr-reltol layout layout-png
 
 all: netlists logic layout
 
@@ -48,6 +48,7 @@ ramp: setup all
 	@cat build/signoff/coiboot.sim.ramp/spec/ramp/tt/post.log
 
 signoff: setup all
+	signoff run signoff/sampler.toml
 	signoff run signoff/coiboot.toml
 
 # GENERATED SOURCES
@@ -64,4 +65,8 @@ crossings: setup all
 
 # The sfdr bench at reltol 1e-4 and 1e-5, into doc/sfdr_reltol.md.
 sfdr-reltol: setup all
-	tclsh tools/sfdr_reltol.tcl ss_cold
+	tclsh tools/sfdr_reltol.tcl tt
+
+# The drawn sampler as a small PNG for the docs.
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py

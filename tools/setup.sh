@@ -13,7 +13,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # tools of the machine image, which no registry serves
-for tool in ngspice xschem iverilog vvp signoff; do
+for tool in ngspice xschem iverilog vvp magic netgen signoff; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 test -f /usr/local/lib/ngspice/ivlng.so || { echo "setup: ngspice has no ivlng for d_cosim" >&2; exit 1; }
