@@ -109,10 +109,16 @@ meas tran vgs_hi find vgs at=15895n
 * RESULTS
 let ron_min_ohm = vecmin(ron)
 let ron_max_ohm = vecmax(ron)
-let ratio = ron_max_ohm / ron_min_ohm
 echo "ron_min_ohm = $&ron_min_ohm"
 echo "ron_max_ohm = $&ron_max_ohm"
-echo "ratio = $&ratio"
+* A level read while the gate still rises gives a negative resistance, and
+* then a ratio that means nothing, so none is printed.
+if ron_min_ohm > 0
+  let ratio = ron_max_ohm / ron_min_ohm
+  echo "ratio = $&ratio"
+else
+  echo "ron: a level reads $&ron_min_ohm ohm, so no ratio"
+end
 echo "vgs_lo = $&vgs_lo"
 echo "vgs_hi = $&vgs_hi"
 .endc

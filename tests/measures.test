@@ -99,4 +99,33 @@ test cdac-2.1 {a top switch that never closes prints no figure} -body {
     spicerun::figure [passive::run benches/cdac.sp [string map {{300n 3n} {1u 3n}} [cdac 2 2.5]]] top_tau_ns
 } -returnCodes error -match glob -result {ngspice*}
 
+# RON RATIO
+# b9 sits above vin by a drop that steps by R x 100 uA between the two
+# instants of each level, 50 ohm at every level but the odd one.
+proc ron {odd_level odd_ohm} {
+    set points "0 0"
+    for {set m 1} {$m <= 15} {incr m} {
+        set ohm [expr {$m == $odd_level ? $odd_ohm : 50}]
+        set t [expr {1000 * $m}]
+        append points [format " %dn 0 %dn %g %dn %g %dn 0" [expr {$t + 900}] [expr {$t + 901}] [expr {$ohm * 100e-6}] \
+            [expr {$t + 995}] [expr {$ohm * 100e-6}] [expr {$t + 996}]]
+    }
+    set lines [list ".param vdd=1.8" ".subckt gate_fixture" "vgate gate 0 pwl(0 2.0 15000n 2.0 15001n 3.2)" ".ends" \
+        "xs gate_fixture" "vvin vin 0 pwl(0 0.05 15000n 0.05 15001n 1.45)" "vdrop b9 vin pwl($points)" ".tran 1n 16000n"]
+    return [join $lines \n]
+}
+
+test ron-1.1 {the ratio of the largest to the smallest level, the large one early} -body {
+    set text [passive::run benches/ron.sp [ron 2 60]]
+    lmap name {ron_min_ohm ron_max_ohm ratio vgs_lo vgs_hi} {format %.3f [spicerun::figure $text $name]}
+} -result {50.000 60.000 1.200 1.950 1.750}
+
+test ron-1.2 {the ratio with the small level late} -body {
+    format %.3f [spicerun::figure [passive::run benches/ron.sp [ron 14 25]] ratio]
+} -result 2.000
+
+test ron-2.1 {a negative level prints no ratio} -body {
+    spicerun::figure [passive::run benches/ron.sp [ron 7 -20]] ratio
+} -returnCodes error -result {ngspice printed no ratio}
+
 cleanupTests

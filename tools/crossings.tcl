@@ -53,7 +53,7 @@ while {[llength $queue] > 0 || [llength $running] > 0} {
 
 # RECORD
 set lines [list "# Crossings" "" \
-    "Each block's shortest bench at the crossings of the specification's ranges, with the sampler extracted from its layout and every other block on the schematic (the status column of each table reads "on the schematic" for every row). Made by `make crossings` (`tclsh tools/crossings.tcl`), which runs `signoff sim benches/crossings.toml BENCH --corner CORNER` for each pair below. The corners are defined in benches/crossings.toml." "" \
+    "Each block's shortest bench at the crossings of the specification's ranges, with the sampler extracted from its layout and every other block on the schematic (the status column of each table reads \"on the schematic\" for every row). Made by `make crossings` (`tclsh tools/crossings.tcl`), which runs `signoff sim benches/crossings.toml BENCH --corner CORNER` for each pair below. The corners are defined in benches/crossings.toml." "" \
     "| corner | process | supply | temperature | resistors and capacitors |" "|---|---|---|---|---|" \
     "| ss_hot | ss | 1.6 V | 110 C | high |" "| ff_cold | ff | 1.98 V | -20 C | low |" \
     "| ff_hot_low | ff | 1.6 V | 110 C | low |" "| ss_passives_low | ss | 1.6 V | -20 C | low |" \

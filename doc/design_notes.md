@@ -1,6 +1,6 @@
 # Design notes
 
-Each note is a design failure met while building the first cut of the converter, with its cause and the fix that was taken. Figures come from `signoff sim signoff/coiboot.toml BENCH --corner CORNER` on the schematic.
+Each note is a design failure met while building the converter, with its cause and the fix that was taken. Figures come from `signoff sim signoff/coiboot.toml BENCH --corner CORNER`, on the schematic up to the section on the drawn sampler and on the extracted sampler after it, unless a note names another run. The first part covers the first cut, and later sections the second cut, in which the sampler's discharge and the top switch were redesigned and the sampler was drawn.
 
 ## Sampler
 
@@ -8,14 +8,14 @@ Each note is a design failure met while building the first cut of the converter,
 - **Bottom plate of the boot capacitor moved 0.36 V at track start**, and the floating gate of the ramp pfet rose to 2.2 V (0.4 V forward bias on its pull-up). That node is now released as tracking starts, and a 6 x 6 um pfet capacitor holds the bottom plate.
 - **p-well led the bottom plate by 0.18 V**, because a body tie to vin has no body effect of its own. The body tie now goes to the boot capacitor's bottom plate, so the p-well can never lead it.
 - **Overstress in the first charge path.** An enable pfet gated by the inverted hold saw 2.3 V from gate to drain as hold began. That path was removed, and one long pfet from vdda charges the boot capacitor.
-- **Boosted gate not discharged before hold at high vin (open).** When trk falls, the discharge device's gate reaches only vdda while its source sits at vin, so at vin 1.5 V it barely conducts. hold then grounds the bottom plate and the p-well under a boosted gate, which puts 1.76 vdda across a finger's gate and bulk at tt and 1.86 vdda at ss_cold. The fingers also stay on into the first trial, so at ss_cold the drivers fight the input through them and the sfdr bench reads 10.4 dB. The fix needs a discharge gate drive referred to the boot capacitor, and is the next change to the sampler.
+- **Boosted gate not discharged before hold at high vin (mended in the second cut).** When trk falls, the discharge device's gate reaches only vdda while its source sits at vin, so at vin 1.5 V it barely conducts. hold then grounds the bottom plate and the p-well under a boosted gate, which puts 1.76 vdda across a finger's gate and bulk at tt and 1.86 vdda at ss_cold. The fingers also stay on into the first trial, so at ss_cold the drivers fight the input through them and the sfdr bench reads 10.4 dB. The fix needed a discharge gate drive referred to the boot capacitor (section "Sampler, second cut").
 - **Capacitive kick on the discharge gate (tried, not kept).** A 60 fF MIM from a local pulse, high from trk falling to hold rising, lifted the discharge device's gate by about 0.8 vdda above the bottom plate, and the boosted gate fell to the bottom plate within 1 ns at every vin. Two faults came with it. The gate's charge flowed into the floating bottom plate and lifted it by 0.43 V, with the boot capacitor's top plate to 3.5 V at tt. When the pulse ended at hold, the kicked node fell below the bottom plate, which left 2.3 V from the top plate to it. The sampler was returned to its first cut. A working version has to return the gate's charge to vin rather than to the bottom plate, and keep the kicked node referred to the plates as hold begins.
 
 ## Capacitor array and drivers
 
 - **Driver width parameter lost.** xschem wrote no parameter on the driver's own `.subckt` line, so ngspice stopped with "0 formal but 1 actual params". The symbol's format now carries `@units=512` ahead of the symbol name.
 - **Park too slow at tt.** With the park device at L 1 um and W of 40 nm a unit, parking took 71 ns against a 62.5 ns cycle. It is now L 0.5 um and 50 nm a unit (33 ns at tt).
-- **Top plate over the supply while parking at ss_cold.** With an nfet-only top switch the lvt device saturates and top rose to 2.04 V, 1.2 V over vcm. A pfet half now conducts as top becomes its source, which brings the peak to 1.49 V (0.61 V over vcm), still over the 0.4 V bound (open).
+- **Top plate over the supply while parking at ss_cold.** With an nfet-only top switch the lvt device saturates and top rose to 2.04 V, 1.2 V over vcm. A pfet half now conducts as top becomes its source, which brings the peak to 1.49 V (0.61 V over vcm), still over the 0.4 V bound. The second cut mends it (section "Capacitor array, second cut").
 - **Wider top switch and a current-limited park (tried, not kept).** Doubling the top switch (lvt 72 um, pfet 20 um) and giving the park device L 1 um and 55 nm a unit brought the ss_cold park bump to 0.34 V. The array then parked in 92 ns at ss_cold, longer than its cycle, the switch's leakage at ff_hot rose to 0.50 mV over a conversion, and dc8 at ff_hot missed with 2.23 LSB. With the faster trk_e edge that the larger gate needed, the converter also read 0.5 LSB low at tt, so the ramp missed with 1.14 LSB. The park bump has to be met with less park current at the slow corner, or with a boosted top switch gate, not with a larger switch.
 
 ## Comparator
@@ -37,3 +37,198 @@ Each note is a design failure met while building the first cut of the converter,
 
 - **Well diode stalls the simulator.** The kit's `sky130_fd_pr__model__parasitic__diode_pw2dn` stops ngspice's transient with "timestep too small" at about 11 ns in a plain test of one diode fed from 1 kohm, at any area from 200 to 720 um2. The p-well junction of the 720 um2 well is carried by a 12.5 x 12.5 um MIM of its zero-bias capacitance (about 320 fF), and the stress bench checks the p-well against vdda for forward bias.
 - **Logic not found in the stress bench.** The stress bench writes its own deck, and gave d_cosim the compiled logic by its absolute path. ngspice lowers the case of the whole deck, so in a clone under a folder with capitals Icarus could not open the file. ngspice then stalled at tt, and at the other corners it ran on without the logic and printed figures for a converter that never moved. The compiled logic is now linked into the run folder under a lower-case name, and the runner fails on Icarus's "Unable to open input file".
+
+## Sampler, second cut
+
+These notes record the failures met while the boosted gate was given a discharge referred to the boot capacitor. Figures come from `signoff sim signoff/coiboot.toml sampler --corner CORNER` on the schematic unless a note names another bench.
+
+### Discharge before hold
+
+The switch is now held by a small latch that floats on the boot capacitor. Its output pgate drives both the ramp pfet and the discharge nfet, so the ramp is off whenever the discharge is on. A 6 x 6 um MIM from a local inverter of trk (kick) lifts pgate as trk falls, and the latch completes the step to the top plate. MNdis then pulls the gate to cbot with vdda of drive at every vin. A return switch (MNret and MPret1, MPret2), on only between trk falling and hold rising, holds cbot at vin meanwhile, so the gate's charge ends on vin. The gap signal comes from a set-reset window (win) that trk sets and hold clears.
+
+- **Gate drive from vdda.** The first cut drove the discharge device to vdda, which leaves about 0.15 V of drive at vin 1.45 V and 1.6 V. pgate is now switched to the top plate, so the drive is vdda at every vin.
+- **Kicked node that did not follow the plates.** With only a capacitor on pgate, pgate stayed up when hold grounded cbot, 2.7 V above cbot and 0.8 V above the top plate at tt. A latch now ties pgate to a plate at every instant, and the kick only has to flip it.
+- **Keeper against the kick.** A keeper strong enough to follow the plates at hold (about 2 V/ns) also pulled pgate back up before a kick at track start could flip the latch. The latch now has a second node (pgq), and MNon lifts it as trk rises while the plates still sit at 0 V. MPpgup then turns off, whatever its size.
+- **Cbot lifted before the track.** When the return switch was gated by hold alone, it also lifted cbot to vin between hold falling and trk rising. pgate then lagged the plates and was later kicked below the p-well. The switch is now on only in the gap.
+- **Boot capacitor lost to leakage at ff_hot.** Plain pfets across the latch (vdda from source to drain while tracking) drained 160 nA from the top plate at 110 C, and the boost fell to 0.875 vdda at vin 1.45 V. MPpgup and MPpgq are now pfet_01v8_hvt, and the boot plates grew to 17.3 um, which gives 0.906.
+- **Latch powered up switched on.** The first DC point at ss_cold left the latch in its tracking state during reset, with the gate at the top plate in hold. MPinit pulls pgate to vdda while hold is high, so every hold ends with the switch off.
+- **Gate route capacitor.** The 10 fF estimate for the gate route went to vssa, which puts vin + vdda across that capacitor while tracking. It now goes to the p-well, under which the route runs.
+
+### Open
+
+The stress bench (`signoff sim signoff/coiboot.toml stress --corner CORNER`) still sees transient overstress in the latch, each for under 1 ns. The worst sampler pairs at ss_cold are listed below.
+
+- At trk falling, MNon's gate (trk) falls while pgq is still at the top plate (3.07 V, 1.92 vdda). A gate signal that falls after pgq, such as a delayed copy of trk held by a small MIM, removes it.
+- At hold rising, MPinit's gate (hold_n) falls before the top plate does (2.75 V from gate to well). A delayed copy of hold_n does the same there.
+- At hold rising, the p-well falls before the plates, so the latch nfets in it see pgate over the grounded well (1.73 V). Those nfets (MNdis, MNpgdn, MNpgq, MNon) can go into a second p-well tied to cbot.
+
+A trial of all three at tt brought the worst sampler pair to 1.12 vdda but left the boost at 0.89 vdda and cbot 0.2 V below ground at track start, and was not kept. The sampler's worst junction in the stress bench is 0.21 to 0.24 V (finger 7, p-well over b7 as the drivers take the plates), inside the bound but close to it.
+
+### Transient overstress attempts
+
+Each attempt was judged on the sampler devices only (the `pair xsampler.*` and `junction xsampler.*` lines of the stress log). The converter's stress bench was run with `signoff sim signoff/coiboot.toml stress --corner ss_cold`, and the sampler bench with `signoff sim signoff/coiboot.toml sampler --corner CORNER`, both on the schematic sampler. The drawn cell does not hold the new devices yet, so the sampler's layout entry was left out of the configuration for these runs.
+
+#### Attempt 1: delayed gates and a second p-well
+
+MNon took a delayed copy of trk, MPinit a delayed copy of hold_n, and MNdis, MNpgdn, MNpgq and MNon moved into a second p-well tied to cbot. At tt the worst sampler pair fell to 1.12 vdda, but the boost fell to 0.89 vdda and the track-start flip became unreliable, with cbot 0.2 V below ground. It was reverted.
+
+#### Attempt 2: gates that never fall below cbot
+
+A gate driven from the low side can fall only as far as the floating plates allow, so the two gates that caused the largest pairs are now driven by inverters whose nfet returns to cbot instead of vssa:
+
+- MNon's gate is on_g, the inverse of kick. MPong lifts it to vdda as trk rises, and MNong pulls it to cbot as trk falls, so on_g stays within the boot voltage of pgq while pgq falls.
+- MPinit's gate is init_g, the inverse of hold_l. MNinitg pulls it to cbot, so it follows cbot down as hold grounds the plates, and MPinit keeps pulling pgate toward vdda while ctop falls.
+- MNtie's gate moved from the boosted gate to ctop, so the tie between the p-well and cbot is on in every phase with the boot voltage as drive. MNground now returns to cbot instead of vssa. The p-well follows cbot down at hold and can no longer lead it.
+
+on_g rises one stage after kick. With the original MPong (0.42 um) and keeper (MPpgup, hvt 3 um) the kick lost to the keeper at ss_cold, the latch hung half flipped for about 2 ns, cbot went 0.15 V below ground and the boost fell to 0.92 vdda. MPong is 2 um, MPpgup is 1 um, and MPinit is 2 um, because MPinit now helps pgate follow ctop down at hold. MNong and MNinitg sit in the switched p-well, because at vin 1.5 V they cannot conduct as their gates rise and their drains are lifted by gate overlap by up to 0.25 V over vdda.
+
+| Corner | Boost low / high (vdda) | Boost change | Gate over vin at hold, low / high (V) | Fingers off margin (ns) | Finger 9 tau (ns) | Worst sampler pair (vdda) | Worst junction (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.936 / 0.928 | 0.009 | 0.000 / -0.078 | 0.58 | 0.204 | 1.09 (MPpgup, ctop to pgate) | 0.22 |
+| ss_cold | 0.946 / 0.938 | 0.009 | 0.000 / -0.057 | 1.39 | 0.251 | 1.08 (gap) | 0.23 |
+| ff_hot | 0.926 / 0.916 | 0.011 | 0.002 / -0.079 | 0.29 | 0.208 | 1.09 (ret_p) | 0.23 |
+
+The table is from the sampler bench with the 8 x 8 um kick capacitor described below. The kick capacitor was enlarged to 10 x 10 um for the extracted wiring on pgate while this attempt ran. With the weaker keeper, that kick drives pgate below cbot on the schematic (1.13 vdda across MPpgup and 0.35 V of forward bias from the p-well to pgate at ff_hot), so the kick is 8 x 8 um here. Even that is too large without wiring (the tt and ff_hot pairs above), while the 6 x 6 um kick left only logic pairs (1.05, 1.08 and 1.09 vdda at tt, ss_cold and ff_hot). With 25 fF added from pgate to the p-well as a wiring estimate, the 8 x 8 um kick still flips the latch at ss_cold (boost 0.946 vdda). The kick must be set again on the extracted view once the new devices are drawn.
+
+In the stress bench at ss_cold, the drawn sampler at the current head gives 1.97 vdda (MNon, trk to pgq), and its window logic reaches 1.17 vdda (win against vdda, with 0.27 V of forward bias from vssa to win). With this attempt on the schematic and the 6 x 6 um kick, the worst sampler pair was 1.08 vdda and the worst sampler junction 0.21 V (finger 7, p-well over b7). With the 8 x 8 um kick, the worst sampler pair is 1.08 vdda (win against vdda) and the worst sampler junction 0.22 V (pgate over ctop in MPpgup). The bench as a whole still gives 1.18 vdda and 0.28 V, both from outside the sampler.
+
+The pairs still over vdda are overshoots of 0.05 to 0.13 V beyond the rails on small nodes as their inputs switch (win, win_b, gap, hold_l, init_g, on_g), the same kind as the phase_gen pairs, and a dip of the floating nodes below ground as the kick flips the latch at track start.
+
+#### Attempt 3: swapped series pfets in the window gates
+
+To lower the logic overshoots left by attempt 2, the two series pfets of each window gate (win, win_b, gap) were swapped, so that the output node is no longer driven by the gate that switches first. In the sampler bench at ss_cold the worst pair rose from 1.08 to 1.12 vdda, because the inner stack nodes (winb_s, win_s) then take the coupling. It was not kept and was not run at the other corners or in the stress bench.
+
+### On the extracted cell
+
+- **Latch too slow on the extracted cell.** With the 6 x 6 um kick, the sampler bench on the extracted cell at tt read 1.37 and 1.25 V of gate over vin when hold rises (0.0004 and -0.085 V on the schematic), because pgate and pgq carry 25 and 14 fF of wiring. A 10 x 10 um kick brings them to -0.002 and -0.049 V at tt, with the fingers off 0.006 ns after drv_en rises. A 13 x 13 um kick made that -0.225 ns and was not kept.
+- **Boost lower on the extracted cell (open).** The gate's 24 fF of wiring and the latch's load take the boosted gate-source voltage at vin 1.45 V to 0.881 vdda at tt, 0.896 at ss_cold and 0.863 at ff_hot, under the 0.9 budget, with the boot capacitor at its 600 um2 ceiling. The Ron ratio on the extracted cell is 1.036, 1.055 and 1.027 all the same.
+
+## Capacitor array, second cut
+
+The top switch is an nfet_01v8_lvt (W 60, L 0.25) in its own p-well inside a deep n-well at vdda, in parallel with a pfet_01v8 (W 80, L 0.2), and has no dummy. The well is tied to vcm while the switch is closed and grounded while it is open. Three local inverters open the pfet first, then the nfet, then the well ground. The drivers are unchanged. Each note below is a failure met while mending the park bump, the switch's leakage and the SFDR, with its cause, the fix or the reason it was dropped, and the run that gave its figures.
+
+Hand decks are DC sweeps of single switch devices, the cdac bench's first 150 ns (park of code 0 with the switch closed, vcm fed from 1 kohm and 11 plates, reference array on vcm and trk_e) and the dc8 deck's first conversion, run with `ngspice -b` under the kit's combined models at the corner named. The block figures come from `signoff sim signoff/coiboot.toml cdac --corner CORNER`. The leakage figures come from benches/top_leak.sp, run as `signoff sim CONFIG top_leak --corner CORNER --at vdd=1.6,1.98` with a copy of the configuration that lists that bench.
+
+### Park bump
+
+- **The top switch has no drive at ss_cold once vcm rises.** Parking code 0 pushes 8.4 pC into vcm, which rises to about 0.95 V. With its body at vssa, the lvt nfet then has 0.6 V of gate drive against a threshold raised by 0.95 V of source-body bias: a DC sweep at ss_cold gives 0.4 kohm at vcm 0.8 V but 17 kohm at 0.95 V (W 36, L 0.25, 20 mV across). The pfet half is as weak there (26 kohm at W 10, L 0.15). Top stayed 0.2 to 0.5 V above vcm for 40 ns, so the plates could not finish parking either (85 ns at ss_cold in the first cut).
+- **Park current set by a poly resistor (tried, not kept).** A res_high_po in series with each park pfet, scaled so that the array saw about 1 kohm in all, brought the bump at ss_cold to 0.32 V with the larger switch of the next note. The plates then reached 10 mV of vref only 112 ns after park_d, because while top and vcm recover through 1 kohm the plates keep drawing current, and the resistor drops 35 to 65 mV through the second half of the cycle. A resistor limits the peak, but it also holds the plates away from vref in the tail.
+- **Stronger switch, body at vssa (tried, not kept).** An nfet W 72, L 0.25 and a pfet W 80, L 0.2, with the drivers' own park current, gave 0.38 V and parked in 68 ns at ss_cold. Both halves are still weak for vcm between 0.9 and 1.0 V, so the margin was 20 mV and the park missed its cycle.
+- **Switch well tied to vcm (kept).** With the nfet's body at vcm while closed, the same DC sweep gives 0.14 kohm at vcm 0.8 V and 0.72 kohm at 0.95 V (W 36). With the sizes above, a half-width dummy (W 30, L 0.25) and the drivers unchanged, the cdac bench read the figures in the table. The switch without its dummy reads the same to within 0.1 ns and 1 mV (table under SFDR). The well is grounded through a separate nfet once the switch is open, so the off state and its leakage are those of a switch with its body at vssa.
+
+| Corner | park_top_vcm_max_v | park_done_ns | top_tau_ns | msb_settle_ns |
+|---|---|---|---|---|
+| tt | 0.038 | 23.2 | 1.43 | 5.92 |
+| ss_cold | 0.280 | 43.1 | 2.16 | 11.05 |
+| ff_hot | 0.032 | 15.2 | 1.09 | 6.59 |
+| ss, 1.6 V, 110 C | 0.166 | 28.8 | 2.87 | 17.46 |
+| ff, 1.6 V, 110 C | 0.108 | 13.1 | 1.38 | 8.47 |
+
+The crossings are `--corner ss_cold --at temp=110` and `--corner ff_hot --at vdd=1.6`. The first cut read 0.605 V, 85 ns and 2.65 ns at ss_cold in the same bench before it gained the reference array, the comparator and the eleventh vcm plate.
+
+### Top switch leakage
+
+- **pfet half at 1.6 V.** At ff, 1.6 V, 110 C with top at 1.5 V the pfet_01v8 at L 0.15 has 0.1 V of gate margin and leaks 11 nA per 10 um. L 0.2 leaks 0.09 nA per 40 um at top 1.52 V, and L 0.25 leaks 4 pA, in a DC sweep. L 0.2 was taken because at ss_cold, vcm 0.9 V and 0.35 V across, L 0.25 sinks 42 % less park current. A pfet_01v8_hvt at L 0.15 leaks as little as L 0.25 and sinks 22 % less than L 0.2 there.
+- **nfet half with top at 0.085 V.** The lvt nfet's threshold rises as L falls towards 0.15, so at L 0.25 it leaks 0.23 nA per 36 um at ff_hot against 2.3 nA at L 0.15, while it conducts a little more at ss_cold.
+- The top_leak bench holds one array near 0.1 V and another near 1.5 V for 750 ns. The first cut reads 0.366 and 2.70 mV in that deck at ff, 1.6 V, 110 C. The switch with its dummy read:
+
+| Corner | vdd | top_leak_low_mv | top_leak_high_mv |
+|---|---|---|---|
+| tt | 1.6 | 0.0054 | 0.0011 |
+| tt | 1.98 | 0.0019 | 0.0004 |
+| ss_cold | 1.6 | 0.0076 | 0.0010 |
+| ss_cold | 1.98 | 0.0057 | 0.0003 |
+| ff_hot | 1.6 | 0.0271 | 0.0407 |
+| ff_hot | 1.98 | 0.0463 | 0.0251 |
+
+### Converter offset
+
+- **dc8 at ff_hot missed with the first version of the new switch.** With both halves driven straight from trk_e and its inverter, as before, `signoff sim signoff/coiboot.toml dc8 --corner ff_hot` read 2.37 LSB, every code 1.0 to 1.2 LSB lower than the first cut, which reads 1.17 LSB in the same working tree. In a hand deck of the first conversion, top stood 2.27 mV above the reference array's top just before the fingers opened, against 0.64 mV with the first cut. The pfet, now ten times its old gate area, opened last, and trk_e fell in about 0.5 ns under twice its old load. The charge that the last device to open leaves on top divides differently in the two arrays, because this array's bottoms reach vin through the fingers and 50 ohm while the reference array's bottoms are grounded.
+- **Fix.** The pfet now opens one inverter ahead of the nfet, so its charge returns to vcm through the nfet, and the nfet's gate falls in about 0.1 ns through a 12 um pull-down. The same hand deck then reads 0.69 mV. With 2 um it read 1.14 mV, with 6 um 0.84 mV, and with 0.5 um at L 0.5 4.98 mV. dc8 then reads 1.23 LSB at ff_hot and 0.70 LSB at tt, the figure that the design notes record for the first cut at tt.
+
+### Stress at ss_cold
+
+- `signoff sim signoff/coiboot.toml stress --corner ss_cold` reads top_vcm_closed_v 0.406 V (0.60 V with the first cut), but at 22.3 ns, when the top switch first closes after power-up and top starts from its operating point 0.40 V below vcm. The same deck with one more measure from 100 ns reads 0.279 V, at 1.16 us, the park after the first conversion.
+- No junction of either array is forward biased by more than 0.10 V, and the switch well's junctions by no more than 0.04 V.
+
+### Costs
+
+- The first trial takes top to 1.502 V at tt, against 1.518 V in the first cut's bench, which had a smaller comparator stand-in and a smaller switch. The decision at top = vcm does not depend on that attenuation, but its dependence on the level does set the SFDR (see below).
+- The opening step on top is -3.6, 0.9 and -8.0 mV at tt, ss_cold and ff_hot without the dummy (2.5 to 3.8 mV with it, 2.3 to 8.1 mV in the first cut). The reference array carries the same switch and well, so the step is common to both comparator inputs.
+- trk_e now drives only the first inverter, about 8 fF per array against 33 fF before, read as the charge drawn by a 0 to 1.8 V step at tt. The top switch opens about two inverter delays after trk_e falls.
+
+### SFDR
+
+The sfdr bench reads top 100 ns into the MSB trial, where it swings from about 0.05 to 1.55 V, so any capacitance on top that changes with its level bends the transfer of the first trial. With the switch above and its half-width dummy, `signoff sim signoff/coiboot.toml sfdr --corner tt` read 59.21 dB.
+
+- **The dummy is an on channel on top.** The capacitance of the open switch was read in a hand deck that ramps top from 0 to 1.6 V in 1.6 us with every bottom plate following it, so that the array itself draws no current, and trk_e low. The 167 fF wire MIM is included in the totals. The dummy, whose gate is high while the switch is open, adds 100 fF at top = 0.1 V and 33 fF at 1.5 V at tt, because its channel fades as top rises and its threshold rises with the grounded well behind it. The nfet adds 36 to 26 fF over the same range and the pfet 21 to 30 fF.
+
+| Switch (tt unless noted) | 0.1 V (fF) | 0.8 V (fF) | 1.5 V (fF) |
+|---|---|---|---|
+| With dummy | 323 | 306 | 256 |
+| With dummy, ff_hot | 320 | 302 | 270 |
+| First cut (lvt W 36 L 0.15, pfet W 10 L 0.15, dummy W 18 L 0.15) | 235 | 225 | 207 |
+| Without dummy | 224 | 220 | 223 |
+| Without dummy, ff_hot | 223 | 217 | 219 |
+
+- **Dummy removed (kept).** The nfet's drain junction to its grounded well shrinks as top rises while the pfet's junction to its n-well at vdda grows, so without the dummy the two nearly cancel and the open switch is almost flat. Neither half was resized, so the park current, the on resistance and the pfet's leakage are unchanged. The sfdr bench then reads the figures below. At ss_cold the same bench reads 10.44 dB without the dummy and 57.74 dB with it, both behind the sampler of the last commit. In the frames that go wrong, vin and the bottom plates still move together for up to 100 ns after hold rises while the drivers pull the plates to their trial levels, so the sampler has not opened. The ss_cold figure therefore waits for the sampler's discharge to be mended and was not used to judge the switch.
+
+| Corner | sfdr_db |
+|---|---|
+| tt | 73.10 |
+| ff_hot | 75.03 |
+
+- **Opening charge without the dummy.** The nfet's channel charge now lands on top, and the reference array's own switch puts the same charge on cmp_ref. In a hand deck of the sfdr bench's first frame with vin held at 0.05 V at ff_hot, top falls 14 mV below vcm when the switch opens, against 2 mV with the dummy. Top minus cmp_ref before the sampler opens is 1.31 mV, against 1.21 mV with the dummy. `signoff sim signoff/coiboot.toml dc8 --corner ff_hot` reads 1.233 LSB, as with the dummy, and the same deck at tt reads 0.70 LSB.
+- **Leakage with top low is higher.** The larger opening step leaves top at 0.07 V instead of 0.09 V in the top_leak bench at ff_hot, so the nfet holds more voltage from vcm. That bench reads 0.084 mV at 1.6 V and 0.110 mV at 1.98 V with top low, against 0.027 and 0.046 mV with the dummy. With top high the dummy's own leakage is gone, and the drift falls from 0.041 to 0.027 mV at 1.6 V.
+
+The cdac rows without the dummy, from `signoff sim signoff/coiboot.toml cdac` at each corner:
+
+| Corner | park_top_vcm_max_v | park_done_ns | top_tau_ns | msb_settle_ns |
+|---|---|---|---|---|
+| tt | 0.038 | 23.3 | 1.43 | 5.83 |
+| ss_cold | 0.281 | 42.8 | 2.17 | 11.00 |
+| ff_hot | 0.032 | 15.3 | 1.09 | 6.57 |
+| ss, 1.6 V, 110 C | 0.166 | 28.8 | 2.88 | 17.40 |
+| ff, 1.6 V, 110 C | 0.108 | 13.1 | 1.38 | 8.43 |
+
+The top_leak rows without the dummy, from `signoff sim signoff/coiboot.toml top_leak --corner CORNER --at vdd=1.6,1.98`:
+
+| Corner | vdd | top_leak_low_mv | top_leak_high_mv |
+|---|---|---|---|
+| tt | 1.6 | 0.0059 | 0.0006 |
+| tt | 1.98 | 0.0018 | 0.0005 |
+| ss_cold | 1.6 | 0.0067 | 0.0007 |
+| ss_cold | 1.98 | 0.0010 | 0.0001 |
+| ff_hot | 1.6 | 0.0843 | 0.0270 |
+| ff_hot | 1.98 | 0.1104 | 0.0096 |
+
+## Drawn sampler
+
+The sampler is drawn by `layout/sampler.tcl` with the kit's Magic device generators. Every transistor is a single-finger generator cell, so the 20 um and 10 um fingers of b9 and b8 are four and two 5 um devices side by side, which netgen merges. Devices sit in rows. Each row has its source and drain channel below it and its gate channel above it, with one horizontal m2 track a net, and every net that leaves a channel climbs a vertical m3 spine in a column beside the deep n-well. The boot capacitor lies to the right of the spines, with cbot on the rightmost spine and ctop brought over on m4. The small capacitors sit under it, over bare substrate.
+
+From the bottom up, the rows are the fingers and the boost, return and discharge devices in the switched p-well, the ctop n-well devices, the substrate pull-downs and the vdda n-well pull-ups. The ctop row sits just above the deep n-well, so that the two halves of the kicked latch stay close.
+
+### Failures met
+
+- **capm.11 (Magic only).** The first cut put the cbot spine 0.6 um from the boot capacitor's bottom plate. The spine is joined to the lower plate only, so Magic counts it as unrelated metal3 for the upper cap and wants 1.34 um from that cap's top plate. KLayout's deck passed it. The plates now start 1.4 um from the spine.
+- **m3.6, minimum m3 area.** A spine with a single via (trk, used in one channel only) came out 0.4 um long. Every spine now runs 0.5 um past its last vias, which also leaves room for its label off the vias.
+- **LU.3, p-diffusion to n-tap under 15 um.** The vdda row has twelve tracks in its source and drain channel, which put the top of its tallest devices more than 15 um from the rail's taps. Every row now has a tap column at each end.
+- **Slow gate ramp on the extracted netlist.** With the first floorplan and the first schematic the ron bench gave a ratio of -0.59 at ss_cold (vgs_hi 0.78 V, and a negative ron_min because the gate was still rising between the two sampling instants). The gate carried 35 fF of wiring on top of the 10 fF Cwire estimate. The schematic alone gave vgs_hi 1.37 V, and 0.50 V with Cwire grown by about 35 fF, so the weak ramp device made the turn-on depend directly on that load. The gate spine was moved next to the well with an empty slot on each side, which brought the gate wiring to 22.6 fF and the ratio to 1.10. The later schematic ramps faster and gives 1.06.
+- **Gate not discharged before hold on the extracted netlist.** With the kicked-latch discharge, the sampler bench at tt gives gate_over_vin_at_hold_lo_v of about 1.4 V on the extracted cell, against 0.0004 V on the schematic. The gate is discharged 2 to 3 ns after hold rises. Grounded capacitors of the extracted size on pgate (25 fF) and pgq (14 fF) reproduce the failure on the schematic, while any one net alone does not. The latch halves sit in two wells that must be 4.5 um apart, so these loads cannot be drawn much smaller. Moving the ctop row next to the deep n-well and the kick capacitor onto bare substrate only brought pgate from 30 to 25 fF. This remains open in the schematic.
+
+### Extraction traps
+
+- The GDS has no p-well layer. Magic rebuilds the p-well from diffusion and taps grown by 0.13 um, closing gaps under 0.84 um, so inside the deep n-well a device far from a tap would get a floating body of its own. Every row in the switched well keeps its diffusion within 0.7 um of its neighbours and of a tap column, and the tap columns run into the well rail, so the whole well is one node.
+- Magic extracts the p-well to deep n-well overlap as 120 aF/um2 between pwell and vdda (about 42 fF for the drawn well). The well diode's stand-in in the level above comes on top of that.
+- The inner edge of the n-well ring lies 1.03 um inside the deep n-well. The p-well that the level above models as the diode to the deep n-well is the rectangle inside that edge.
+- A label placed on a via is moved to the via layer by Magic, and that layer is no label layer in the GDS. Labels sit on the spines 0.4 um past their last via.
+
+## Benches and measurements
+
+- **A negative phase separation read as a positive one.** The phases bench gathered each pair of separations with `compose ... values`, which reads "2.4 -0.5" as the expression 2.4 - 0.5. A hold edge that came 0.5 ns before its trk edge was reported as 1.9 ns. The known-answer case with that swapped edge showed it. The vectors are now filled one element at a time.
+- **The power of a parked converter.** The power bench saved only the supplies, so a run in which the logic never started printed the power of a parked converter. It now measures the eighth valid pulse of its window, and the run fails when that measure does.
+- **Tracking read after the source resistors.** The tracking bench read top against the decoupled vcm and the fingers against the sampler's own input. It now reads both against their sources, so the drops across the 50 ohm and 1 kohm count. At tt, top_error_mv reads 0.286 mV this way (`signoff sim signoff/coiboot.toml tracking --corner tt`).
+- **Stress on the sampler alone.** The stress bench judged the sampler's devices only. It now walks coiboot_analog and every leaf in it, 2454 devices, and judges each switched p-well against its deep n-well. The stand-in MIM of a well junction cannot conduct, so that junction is probed directly.
+- **Noise with inn on the decoupled vcm.** The cmp_noise bench now takes inn from the reference array with its switch closed, and prints the integration point (latch outputs, tail current) that it linearises. A point outside its bounds prints no figure. The estimate is 0.231, 0.189 and 0.306 mV rms at tt, ss_cold and ff_hot (`signoff sim signoff/coiboot.toml cmp_noise --corner CORNER`), tail currents 152, 47 and 369 uA.
+- **The sfdr stand-in parked for two cycles** and left the lower plates low. It now parks in the last cycle only and leaves each frame's own ideal code on the plates before it, so the park's charge follows the code. On the first cut's circuit the figure at tt moved from 69.4 to 69.33 dB with this change (`signoff sim signoff/coiboot.toml sfdr --corner tt` on a copy of the first cut with the new stand-in).
+- **Ramp time step.** Without a TMAX, ngspice capped the ramp's internal step at its 1 ns print step. With `.tran 1n 32.5u 0 5n` the ramp at tt gives the same 0.749 LSB over 32 conversions on the first cut's circuit, in 22 minutes of wall time on a partly loaded machine, where the first whole run recorded 36 CPU-minutes without it (`signoff sim signoff/coiboot.toml ramp --corner tt`). The other converter decks keep their print step as the internal cap.
