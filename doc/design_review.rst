@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. Each of them worked concrete cases through it at the worst corner and reported the faults they could show. A second reading of the plan and the specification added the park-and-track case at the end of the table. The table keeps each failing case, its severity, the fix that was taken and the run that covers it. Results are from the whole ``signoff run signoff/coiboot.toml`` that the README's table names, on the schematic.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. Each of them worked concrete cases through it at the worst corner and reported the faults they could show. A second reading of the plan and the specification added the park-and-track case at the end of the table. The table keeps each failing case, its severity, the fix that was taken and the run that covers it. A later review of the first cut added cases Q1 to Q9. Results are from the whole ``signoff run signoff/coiboot.toml`` and ``signoff run signoff/sampler.toml`` that the README names, with the sampler extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - ff_hot, vin 1.5 V: the boosted node reaches 3.3 to 3.4 V. An nfet with its gate there and its body at vssa sees 3.4 V gate to bulk, and a cascode with its gate at vdda sees vin + Vth drain to source.
      - serious
      - Every nfet with gate or drain on the boosted node or the boot capacitor's top plate sits in the switched p-well. The boosted gate discharges to the boot capacitor's bottom plate, not to ground.
-     - ``stress`` row stress_pairs, all six terminal pairs of every sampler device. Not met: the gate is not discharged before hold at high vin (1.86 vdda across a finger at ss_cold). The cause and the next fix are in the design notes, and the row is pending.
+     - ``stress`` row stress_pairs, all six terminal pairs of every sampler device. The gate is now discharged before hold (Q1), but the discharge latch overstresses for under 1 ns (1.97 vdda at ss_cold), and the row is pending.
    * - R3
      - ss_cold, vcm 0.8 V: a plain nfet_01v8 top switch is near weak inversion, so top does not settle to vcm and the sampled charge depends on the last code.
      - serious
      - An nfet_01v8_lvt (36 um) in parallel with a pfet (10 um), about 430 ohm at ss_cold, with a half-width dummy. The reference array on the comparator's other input carries the same switch.
-     - ``cdac`` rows top_switch_tau (2.65 ns at ss_cold) and top_switch_leak (0.346 mV at ff_hot), ``tracking`` row tracking_top (0.147 mV at ss_cold).
+     - ``cdac`` row top_switch_tau (2.17 ns at ss_cold), ``top_leak`` row top_switch_leak (0.110 mV at worst), ``tracking`` row tracking_top (1.19 mV at ss_cold against vcm at its source, pending). The switch was redesigned for Q4 and Q5.
    * - R4
      - Tracking in s = 0 to 4 and sampling at the start of s = 5 left about 20 ns for the largest trial and no cycle to park.
      - serious
@@ -36,12 +36,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - Sizing the boot capacitor from the follower part Cp alone lets the ground part Cg pull the gate-source voltage down as vin rises, which raises the Ron ratio at the top of the range.
      - serious
      - Cb of at least 9 (Cp + Cg) and 30 Cg, at most 1.2 pF. Two 17 x 17 um MIM plates, about 1.16 pF.
-     - ``ron`` (ron_ratio 1.034 at ss_cold) and ``sampler`` rows sampler_boost_low, sampler_boost_high and sampler_boost_flat (0.900 vdda and 1.9 % at ff_hot).
+     - ``ron`` (ron_ratio 1.055 at ss_cold, extracted) and ``sampler`` rows sampler_boost_low, sampler_boost_high and sampler_boost_flat (0.863 vdda and 3.4 % at ff_hot on the extracted sampler, pending).
    * - R6
      - The sampler had no pwell port, so the well diode in the level above could not attach to it.
      - not serious
      - A pwell port on the sampler.
-     - The port is in the sampler and in coiboot_analog. The kit's diode model cannot be simulated here, so a MIM of its zero-bias capacitance stands in (pending row well_diode). LVS waits for the drawn sampler.
+     - The port is labelled in the drawn sampler and netgen matches it. The kit's diode model cannot be simulated here, so a MIM of its zero-bias capacitance stands in (pending row well_diode).
    * - R7
      - A model seeded with capacitor mismatch alone reports a better SNDR than silicon, because offset clips the end codes at -0.1 dBFS.
      - not serious
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - 64 samples at 1 MS/s are 64 us of transient, 6 to 40 minutes a corner.
      - not serious
      - 500 ns frames that keep the product's 250 ns of tracking, 64 coherent samples at 468.75 kHz.
-     - ``sfdr``, about 7 CPU minutes a corner. The recorded run at reltol 1e-5 is not made yet (pending row sfdr_reltol).
+     - ``sfdr``, about 7 CPU minutes a corner. doc/sfdr_reltol.md: 73.09 dB at reltol 1e-5 against 72.94 dB at 1e-4, at tt.
    * - R9
      - A lagging MSB driver was said to dip top to -0.7 V. The MSB plate holds vin while the others fall, so the dip is to vcm - vin/2, at least 0.05 V.
      - minor
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - tt, vin 0.05 V, code 34: with 2 pF on vcm, parking moves top and vcm to about 1.9 V and tracking pulls them to about -0.3 V.
      - serious
      - 16 pF or more on vcm at every corner, eleven 30 x 30 um MIM plates (16.2 pF at the low capacitance corner).
-     - ``stress`` rows stress_top_low and stress_top_high, met at every corner (0.165 V and 0.101 V of headroom at worst), and stress_top_vcm, open (see P1). ``tracking`` row tracking_top, met (0.147 mV at ss_cold).
+     - ``stress`` rows stress_top_low and stress_top_high, met at every corner (0.165 V and 0.101 V of headroom at worst), and stress_top_vcm (0.280 V at ss_cold). ``tracking`` row tracking_top, met (0.147 mV at ss_cold).
    * - R11
      - tt, 0.65 V, no mismatch: kickback and the top switch's charge divide unequally between the floating top plate and the decoupled vcm, an offset of 0.5 to 1.5 LSB.
      - serious
@@ -71,4 +71,49 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - ss_cold, vin 0, code 0: at s = 15 the top switch closes and every bottom plate steps from 0 to 1.5 V. The first instant is a resistive divider between an 890 ohm top switch and drivers of about 560 ohm in parallel, which throws top to about 1.72 V on a 1.6 V supply. At s = 0 the fingers pull the bottoms from vref to 0 V and a linear switch would leave top near -0.5 V.
      - serious
      - The park device in each driver is a separate pfet of L 0.5 um, so the plates park in about 33 ns at tt rather than in one driver time constant, and the top switch has a pfet half that conducts as top rises above vcm. The sampler's fingers turn on through a weak pfet that ramps the boosted gate over about 10 ns.
-     - ``cdac`` row park_bump and ``stress`` rows stress_top_low, stress_top_high and stress_top_vcm, all corners. Still open and listed: top reaches 0.605 V over vcm while parking at ss_cold, and 0.51 V at ff_hot in the stress bench. A wider switch with a current-limited park met the bound at ss_cold but leaked too much at ff_hot (design notes).
+     - ``cdac`` row park_bump and ``stress`` rows stress_top_low, stress_top_high and stress_top_vcm, all corners. Closed by the redesign of Q4: 0.281 V at ss_cold.
+   * - Q1
+     - ss_cold, vin 1.45 V: the discharge device's gate reaches only vdda while its source sits at vin, so the boosted gate stays up into hold. hold then grounds the bottom plate and the p-well under it (1.86 vdda across a finger), and the fingers stay on into the first trial (sfdr 10.5 dB).
+     - serious
+     - A latch floating on the boot capacitor switches the ramp pfet off and the discharge nfet on as trk falls, with a full vdda of drive at every vin. A return switch holds the bottom plate at vin until hold, so the gate's charge ends on vin. The latch's kick was grown to 10 x 10 um for the 25 fF of extracted wiring on its node.
+     - ``sampler`` rows sampler_discharge_low, sampler_discharge_high and sampler_fingers_off, ``stress`` and ``sfdr``, all corners, on the extracted sampler. Discharge met at every corner (gate 0.058 V below vin at worst as hold rises) and sfdr met (71.13 dB at ss_cold). The fingers are off 0.166 ns after drv_en rises at ff_hot, and the latch itself overstresses for under 1 ns (stress_pairs 1.97 vdda), both open and listed.
+   * - Q2
+     - The stress bench judged sampler devices only. The comparator's clocked input dummies see vdda minus top from gate to source, and the p-well against vdda had a probe that no row judged.
+     - serious
+     - The stress bench walks coiboot_analog and every leaf in it (2454 devices) and judges each switched p-well against its deep n-well.
+     - ``stress`` rows stress_pairs and stress_forward_bias. Open: 1.97 vdda and 0.28 V at ss_cold, from the sampler latch and logic-node overshoots (pending, three attempts recorded).
+   * - Q3
+     - The kit's diode_pw2dn stops the transient at 11 ns with "Timestep too small", so the well junction has a MIM stand-in.
+     - tool
+     - The smallest deck that shows it is kept in tests/cases/well_diode_stall.sp, and a tcltest case fails once the kit's diode runs. The stand-in takes the drawn well's area and perimeter.
+     - ``make test`` (well_diode-1.1), pending row well_diode.
+   * - Q4
+     - ss_cold, code 0 parked with the top switch closed: vcm rises to about 0.95 V, and the top switch (body at vssa) goes from 0.4 to 17 kohm, so top rose 0.605 V over vcm.
+     - serious
+     - The top switch's nfet sits in its own p-well, tied to vcm while closed and grounded while open. Two earlier attempts (a poly resistor in the park path, a larger switch with its body at vssa) are in the design notes.
+     - ``cdac`` row park_bump and ``stress`` row stress_top_vcm. Met: 0.281 V and 0.280 V at ss_cold.
+   * - Q5
+     - ff, 1.6 V, 110 C, top near 1.5 V: the pfet half with 0.1 V of gate margin leaked 2.55 mV over 750 ns.
+     - serious
+     - The pfet half is L 0.2 and the nfet half L 0.25. The leakage bench holds top near 0.085 V and near 1.52 V.
+     - ``top_leak`` row top_switch_leak, at 1.6 and 1.98 V at every corner. Met: 0.110 mV at worst (ff_hot, 1.98 V, top near 0.07 V).
+   * - Q6
+     - The corners do not hold the worst case for settling (ss at 1.6 V and 110 C) or non-overlap (ff at 1.98 V and -20 C).
+     - not serious
+     - Each block's shortest bench runs at the crossings by ``make crossings``, recorded in doc/crossings.md.
+     - doc/crossings.md. The top switch, park, leakage, comparator and phases meet their rows at every crossing; the sampler's boost and fingers-off rows do not (pending row crossings_sampler).
+   * - Q7
+     - The cdac, cmp_noise, phases and sfdr benches did not load their block as coiboot_analog does.
+     - serious
+     - The cdac bench has 11 vcm plates, the reference array and the comparator. cmp_noise takes inn from the reference array, phases loads cmp_clk with the comparator, every comparator output carries a kit buf_2, and the sfdr stand-in parks for one cycle after a code that follows the sample.
+     - ``cdac``, ``cmp_noise``, ``phases`` and ``sfdr``.
+   * - Q8
+     - The power bench printed the power of a parked converter when the logic did not run, cmp_speed never checked its overdrive, cmp_noise never checked its operating point, and measurements inside ``.control`` blocks had no known-answer case.
+     - serious
+     - The power run fails without eight valid pulses, cmp_speed fails unless the overdrive is 0.7 mV within 2 % in both signs, and cmp_noise prints no figure off its integration point. tests/measures.test runs the phases, power and cdac control blocks on small passive circuits. That case found the phases bench reading a negative separation as a positive one.
+     - ``make test`` (measures, cmp_speed, sfdr).
+   * - Q9
+     - Grounding the sampler's body gives a Ron ratio of 1.14 to 1.22, inside the limit, so a fault built on it would not be caught.
+     - not serious
+     - The planted fault types the boot capacitor's plate side 1.73 um for 17.3 um, in the schematic and the layout alike.
+     - ``[[fault]]`` on spec:ron_ratio in signoff/coiboot.toml. Caught: ron_ratio 144 at tt.

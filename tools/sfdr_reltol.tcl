@@ -34,7 +34,7 @@ set fine [sfdr sfdr_fine build/records/sfdr_fine]
 set move [expr {abs($fine - $coarse)}]
 
 set lines [list "# SFDR at two tolerances" "" \
-    "The sfdr bench at $corner, on the schematic, with the configuration's reltol of 1e-4 and with reltol 1e-5. Made by `make sfdr-reltol` (`tclsh tools/sfdr_reltol.tcl $corner`), which runs `signoff sim benches/sfdr_reltol.toml sfdr` and `... sfdr_fine --corner $corner`." "" \
+    "The sfdr bench at $corner, with the sampler extracted from its layout and the other blocks on the schematic, with the configuration's reltol of 1e-4 and with reltol 1e-5. Made by `make sfdr-reltol` (`tclsh tools/sfdr_reltol.tcl $corner`), which runs `signoff sim benches/sfdr_reltol.toml sfdr` and `... sfdr_fine --corner $corner`." "" \
     "| reltol | sfdr_db |" "|---|---|" "| 1e-4 | $coarse |" "| 1e-5 | $fine |" "" \
     [format "The figure moves by %.2f dB, %s the 1 dB that the architecture allows." $move [expr {$move < 1 ? "within" : "more than"}]]]
 set channel [open doc/sfdr_reltol.md w]
