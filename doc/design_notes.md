@@ -90,7 +90,7 @@ on_g rises one stage after kick. With the original MPong (0.42 um) and keeper (M
 
 The table is from the sampler bench with the 8 x 8 um kick capacitor described below. The kick capacitor was enlarged to 10 x 10 um for the extracted wiring on pgate while this attempt ran. With the weaker keeper, that kick drives pgate below cbot on the schematic (1.13 vdda across MPpgup and 0.35 V of forward bias from the p-well to pgate at ff_hot), so the kick is 8 x 8 um here. Even that is too large without wiring (the tt and ff_hot pairs above), while the 6 x 6 um kick left only logic pairs (1.05, 1.08 and 1.09 vdda at tt, ss_cold and ff_hot). With 25 fF added from pgate to the p-well as a wiring estimate, the 8 x 8 um kick still flips the latch at ss_cold (boost 0.946 vdda). The kick must be set again on the extracted view once the new devices are drawn.
 
-In the stress bench at ss_cold, the drawn sampler at the current head gives 1.97 vdda (MNon, trk to pgq), and its window logic reaches 1.17 vdda (win against vdda, with 0.27 V of forward bias from vssa to win). With this attempt on the schematic and the 6 x 6 um kick, the worst sampler pair was 1.08 vdda and the worst sampler junction 0.21 V (finger 7, p-well over b7). With the 8 x 8 um kick, the worst sampler pair is 1.08 vdda (win against vdda) and the worst sampler junction 0.22 V (pgate over ctop in MPpgup). The bench as a whole still gives 1.18 vdda and 0.28 V, both from outside the sampler.
+In the stress bench at ss_cold, the drawn sampler as committed gives 1.97 vdda (MNon, trk to pgq), and its window logic reaches 1.17 vdda (win against vdda, with 0.27 V of forward bias from vssa to win). With this attempt on the schematic and the 6 x 6 um kick, the worst sampler pair was 1.08 vdda and the worst sampler junction 0.21 V (finger 7, p-well over b7). With the 8 x 8 um kick, the worst sampler pair is 1.08 vdda (win against vdda) and the worst sampler junction 0.22 V (pgate over ctop in MPpgup). The bench as a whole still gives 1.18 vdda and 0.28 V, both from outside the sampler.
 
 The pairs still over vdda are overshoots of 0.05 to 0.13 V beyond the rails on small nodes as their inputs switch (win, win_b, gap, hold_l, init_g, on_g), the same kind as the phase_gen pairs, and a dip of the floating nodes below ground as the kick flips the latch at track start.
 
