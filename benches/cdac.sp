@@ -20,7 +20,6 @@ xcvcm7 vcm vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xcvcm8 vcm vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xcvcm9 vcm vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xcvcm10 vcm vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-xcvcm11 vcm vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 
 * SEQUENCE
 * 20 ns park with code 0 and the top switch closed, 150 ns open (bottoms at vref as after

@@ -35,7 +35,6 @@ xcm7 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm8 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm9 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm10 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm11 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 vtrk trk_src 0 {vdd}
 xbt trk_src 0 0 vdda vdda trk_e sky130_fd_sc_hd__buf_2
 xreplica vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa inn vcm trk_e vdda vssa cdac

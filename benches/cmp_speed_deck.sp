@@ -23,7 +23,6 @@ xcm7 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm8 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm9 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm10 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm11 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ARRAY AND REFERENCE ARRAY
 * inp is the array's top plate with every bottom plate driven together, and inn

@@ -6,7 +6,7 @@ vref vrefs 0 {vref}
 rref vrefs vrefp 10
 vcm vcms 0 {vcm}
 rcm vcms top 1k
-* vcm decoupling, 9 x 30 x 30 um MIM (about 16 pF)
+* vcm decoupling as in coiboot_analog, 10 x 30 x 30 um MIM
 xccm0 top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccm1 top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccm2 top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -16,6 +16,7 @@ xccm5 top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccm6 top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccm7 top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccm8 top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm9 top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * INPUT
 vin vins 0 pwl(0 0.05 1003n 0.05 1008n 0.05 2003n 0.05 2008n 0.15 3003n 0.15 3008n 0.25 4003n 0.25 4008n 0.35 5003n 0.35 5008n 0.45 6003n 0.45 6008n 0.55 7003n 0.55 7008n 0.65 8003n 0.65 8008n 0.75 9003n 0.75 9008n 0.85 10003n 0.85 10008n 0.95 11003n 0.95 11008n 1.05 12003n 1.05 12008n 1.15 13003n 1.15 13008n 1.25 14003n 1.25 14008n 1.35 15003n 1.35 15008n 1.45)
@@ -37,9 +38,9 @@ itest 0 b9 pulse(0 100u 900n 0.01n 0.01n 95n 1u)
 
 * SAMPLER
 xs vin b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd trk trk_b hold pwell vdda 0 sampler
-* p-well load. The kit diode_pw2dn (400 um2, 80 um) stalls the time step near the 1.45 V turn-on in this
-* deck (its pw2nd diode too), so its junction capacitance stands in as a 4.5 x 4.5 um MIM to vdda.
-xdwell pwell vdda sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+* p-well load as in coiboot_analog. The kit diode_pw2dn stalls the time step, so a MIM of its
+* zero-bias capacitance less the extracted well overlap stands in.
+xdwell pwell vdda sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15
 
 * ARRAY LOAD
 * Each plate carries MIM of its own weight to top; b9 to b7 are split into 128-unit squares.

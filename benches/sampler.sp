@@ -6,7 +6,7 @@ vref vrefs 0 {vref}
 rref vrefs vrefp 10
 vcm vcms 0 {vcm}
 rcm vcms top 1k
-* vcm decoupling, 9 x 30 x 30 um MIM (about 16 pF)
+* vcm decoupling as in coiboot_analog, 10 x 30 x 30 um MIM
 xccm0 top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccm1 top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccm2 top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -16,6 +16,7 @@ xccm5 top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccm6 top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccm7 top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccm8 top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm9 top 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * INPUT
 * Levels change in the middle of a conversion, while the fingers are off.
@@ -52,9 +53,9 @@ itau 0 b9 pwl(0 0 1900n 0 1900.01n 100u 1992n 100u 1992.01n 0)
 
 * SAMPLER
 xs vin b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd trk trk_b hold pwell vdda 0 sampler
-* p-well load. The kit diode_pw2dn (400 um2, 80 um) stalls the time step near the 1.45 V turn-on in this
-* deck (its pw2nd diode too), so its junction capacitance stands in as a 4.5 x 4.5 um MIM to vdda.
-xdwell pwell vdda sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+* p-well load as in coiboot_analog. The kit diode_pw2dn stalls the time step, so a MIM of its
+* zero-bias capacitance less the extracted well overlap stands in.
+xdwell pwell vdda sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15
 
 * ARRAY LOAD
 * Each plate carries MIM of its own weight to top; b9 to b7 are split into 128-unit squares.
@@ -88,7 +89,7 @@ xdrv1 0 drv_en park_d b1 vrefp vdda 0 cdac_driver units=2
 xdrv0 0 drv_en park_d b0 vrefp vdda 0 cdac_driver units=1
 xdrvd 0 drv_en park_d bd vrefp vdda 0 cdac_driver units=1
 
-.save v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(bd) v(hold) v(pwell) v(trk) v(vdda) v(vin) v(xs.cbot) v(xs.ctop) v(xs.gap) v(xs.gap_s) v(xs.gate) v(xs.hold_l) v(xs.hold_n) v(xs.kick) v(xs.pgate) v(xs.pgq) v(xs.ret_p) v(xs.win) v(xs.win_b) v(xs.win_s) v(xs.winb_s) v(drv_en) v(top)
+.save v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v(bd) v(hold) v(pwell) v(trk) v(vdda) v(vin) v(xs.cbot) v(xs.ctop) v(xs.gap) v(xs.gap_s) v(xs.gate) v(xs.hold_l) v(xs.hold_n) v(xs.init_g) v(xs.kick) v(xs.on_g) v(xs.pgate) v(xs.pgq) v(xs.ret_p) v(xs.win) v(xs.win_b) v(xs.win_s) v(xs.winb_s) v(drv_en) v(top)
 
 .control
 set num_threads=1
@@ -378,11 +379,6 @@ if x > pair_worst
   let pair_worst = x
   set pair_at = "XMPwin1 hold-xs.win_s"
 end
-let x = vecmax(abs(v(pwell) - v(trk)) * window)
-if x > pair_worst
-  let pair_worst = x
-  set pair_at = "XMNon pwell-trk"
-end
 let x = vecmax(abs(v(pwell) - v(vdda)) * window)
 if x > pair_worst
   let pair_worst = x
@@ -396,7 +392,12 @@ end
 let x = vecmax(abs(v(pwell) - v(xs.cbot)) * window)
 if x > pair_worst
   let pair_worst = x
-  set pair_at = "XMNbotin pwell-xs.cbot"
+  set pair_at = "XMNong pwell-xs.cbot"
+end
+let x = vecmax(abs(v(pwell) - v(xs.ctop)) * window)
+if x > pair_worst
+  let pair_worst = x
+  set pair_at = "XMNtie pwell-xs.ctop"
 end
 let x = vecmax(abs(v(pwell) - v(xs.gap)) * window)
 if x > pair_worst
@@ -411,7 +412,22 @@ end
 let x = vecmax(abs(v(pwell) - v(xs.hold_l)) * window)
 if x > pair_worst
   let pair_worst = x
-  set pair_at = "XMNground pwell-xs.hold_l"
+  set pair_at = "XMNinitg pwell-xs.hold_l"
+end
+let x = vecmax(abs(v(pwell) - v(xs.init_g)) * window)
+if x > pair_worst
+  let pair_worst = x
+  set pair_at = "XMNinitg pwell-xs.init_g"
+end
+let x = vecmax(abs(v(pwell) - v(xs.kick)) * window)
+if x > pair_worst
+  let pair_worst = x
+  set pair_at = "XMNong pwell-xs.kick"
+end
+let x = vecmax(abs(v(pwell) - v(xs.on_g)) * window)
+if x > pair_worst
+  let pair_worst = x
+  set pair_at = "XMNong pwell-xs.on_g"
 end
 let x = vecmax(abs(v(pwell) - v(xs.pgate)) * window)
 if x > pair_worst
@@ -447,11 +463,6 @@ let x = vecmax(abs(v(trk) - v(xs.kick)) * window)
 if x > pair_worst
   let pair_worst = x
   set pair_at = "XMPkick trk-xs.kick"
-end
-let x = vecmax(abs(v(trk) - v(xs.pgq)) * window)
-if x > pair_worst
-  let pair_worst = x
-  set pair_at = "XMNon trk-xs.pgq"
 end
 let x = vecmax(abs(v(trk) - v(xs.ret_p)) * window)
 if x > pair_worst
@@ -508,10 +519,20 @@ if x > pair_worst
   let pair_worst = x
   set pair_at = "XMPhold1 vdda-xs.hold_n"
 end
+let x = vecmax(abs(v(vdda) - v(xs.init_g)) * window)
+if x > pair_worst
+  let pair_worst = x
+  set pair_at = "XMPinitg vdda-xs.init_g"
+end
 let x = vecmax(abs(v(vdda) - v(xs.kick)) * window)
 if x > pair_worst
   let pair_worst = x
   set pair_at = "XMPkick vdda-xs.kick"
+end
+let x = vecmax(abs(v(vdda) - v(xs.on_g)) * window)
+if x > pair_worst
+  let pair_worst = x
+  set pair_at = "XMPong vdda-xs.on_g"
 end
 let x = vecmax(abs(v(vdda) - v(xs.pgate)) * window)
 if x > pair_worst
@@ -591,7 +612,22 @@ end
 let x = vecmax(abs(v(xs.cbot) - v(xs.hold_l)) * window)
 if x > pair_worst
   let pair_worst = x
-  set pair_at = "XMNbotgnd xs.cbot-xs.hold_l"
+  set pair_at = "XMNinitg xs.cbot-xs.hold_l"
+end
+let x = vecmax(abs(v(xs.cbot) - v(xs.init_g)) * window)
+if x > pair_worst
+  let pair_worst = x
+  set pair_at = "XMNinitg xs.cbot-xs.init_g"
+end
+let x = vecmax(abs(v(xs.cbot) - v(xs.kick)) * window)
+if x > pair_worst
+  let pair_worst = x
+  set pair_at = "XMNong xs.cbot-xs.kick"
+end
+let x = vecmax(abs(v(xs.cbot) - v(xs.on_g)) * window)
+if x > pair_worst
+  let pair_worst = x
+  set pair_at = "XMNong xs.cbot-xs.on_g"
 end
 let x = vecmax(abs(v(xs.cbot) - v(xs.pgate)) * window)
 if x > pair_worst
@@ -613,10 +649,10 @@ if x > pair_worst
   let pair_worst = x
   set pair_at = "XMPcharge xs.ctop-xs.gate"
 end
-let x = vecmax(abs(v(xs.ctop) - v(xs.hold_n)) * window)
+let x = vecmax(abs(v(xs.ctop) - v(xs.init_g)) * window)
 if x > pair_worst
   let pair_worst = x
-  set pair_at = "XMPinit xs.ctop-xs.hold_n"
+  set pair_at = "XMPinit xs.ctop-xs.init_g"
 end
 let x = vecmax(abs(v(xs.ctop) - v(xs.pgate)) * window)
 if x > pair_worst
@@ -653,15 +689,30 @@ if x > pair_worst
   let pair_worst = x
   set pair_at = "XMPhold2 xs.hold_l-xs.hold_n"
 end
-let x = vecmax(abs(v(xs.hold_n) - v(xs.pgate)) * window)
+let x = vecmax(abs(v(xs.hold_l) - v(xs.init_g)) * window)
 if x > pair_worst
   let pair_worst = x
-  set pair_at = "XMPinit xs.hold_n-xs.pgate"
+  set pair_at = "XMPinitg xs.hold_l-xs.init_g"
+end
+let x = vecmax(abs(v(xs.init_g) - v(xs.pgate)) * window)
+if x > pair_worst
+  let pair_worst = x
+  set pair_at = "XMPinit xs.init_g-xs.pgate"
+end
+let x = vecmax(abs(v(xs.kick) - v(xs.on_g)) * window)
+if x > pair_worst
+  let pair_worst = x
+  set pair_at = "XMPong xs.kick-xs.on_g"
 end
 let x = vecmax(abs(v(xs.kick) - v(xs.pgate)) * window)
 if x > pair_worst
   let pair_worst = x
   set pair_at = "XCkick xs.kick-xs.pgate"
+end
+let x = vecmax(abs(v(xs.on_g) - v(xs.pgq)) * window)
+if x > pair_worst
+  let pair_worst = x
+  set pair_at = "XMNon xs.on_g-xs.pgq"
 end
 let x = vecmax(abs(v(xs.pgate) - v(xs.pgq)) * window)
 if x > pair_worst
@@ -816,12 +867,22 @@ end
 let x = vecmax((v(pwell) - v(xs.cbot)) * window - 10 * (1 - window))
 if x > forward_worst
   let forward_worst = x
-  set forward_at = "XMNbotin pwell-xs.cbot"
+  set forward_at = "XMNong pwell-xs.cbot"
 end
 let x = vecmax((v(pwell) - v(xs.gate)) * window - 10 * (1 - window))
 if x > forward_worst
   let forward_worst = x
   set forward_at = "XMNdis pwell-xs.gate"
+end
+let x = vecmax((v(pwell) - v(xs.init_g)) * window - 10 * (1 - window))
+if x > forward_worst
+  let forward_worst = x
+  set forward_at = "XMNinitg pwell-xs.init_g"
+end
+let x = vecmax((v(pwell) - v(xs.on_g)) * window - 10 * (1 - window))
+if x > forward_worst
+  let forward_worst = x
+  set forward_at = "XMNong pwell-xs.on_g"
 end
 let x = vecmax((v(pwell) - v(xs.pgate)) * window - 10 * (1 - window))
 if x > forward_worst
@@ -873,10 +934,20 @@ if x > forward_worst
   let forward_worst = x
   set forward_at = "XMPhold1 xs.hold_n-vdda"
 end
+let x = vecmax((v(xs.init_g) - v(vdda)) * window - 10 * (1 - window))
+if x > forward_worst
+  let forward_worst = x
+  set forward_at = "XMPinitg xs.init_g-vdda"
+end
 let x = vecmax((v(xs.kick) - v(vdda)) * window - 10 * (1 - window))
 if x > forward_worst
   let forward_worst = x
   set forward_at = "XMPkick xs.kick-vdda"
+end
+let x = vecmax((v(xs.on_g) - v(vdda)) * window - 10 * (1 - window))
+if x > forward_worst
+  let forward_worst = x
+  set forward_at = "XMPong xs.on_g-vdda"
 end
 let x = vecmax((v(xs.pgate) - v(xs.ctop)) * window - 10 * (1 - window))
 if x > forward_worst

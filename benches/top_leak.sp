@@ -51,7 +51,6 @@ xcvcm7_l vcm_low vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xcvcm8_l vcm_low vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xcvcm9_l vcm_low vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xcvcm10_l vcm_low vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-xcvcm11_l vcm_low vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 
 * TOP NEAR 1.5 V
 xdrv9_h in9 drv_en vssa b9_h vref vdda vssa cdac_driver units=512
@@ -77,7 +76,6 @@ xcvcm7_h vcm_high vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xcvcm8_h vcm_high vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xcvcm9_h vcm_high vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xcvcm10_h vcm_high vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-xcvcm11_h vcm_high vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 
 .save v(top_low) v(top_high)
 

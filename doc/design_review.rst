@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. Each of them worked concrete cases through it at the worst corner and reported the faults they could show. A second reading of the plan and the specification added the park-and-track case at the end of the table. The table keeps each failing case, its severity, the fix that was taken and the run that covers it. A later review of the first cut added cases Q1 to Q9. Results are from the whole ``signoff run signoff/coiboot.toml`` and ``signoff run signoff/sampler.toml`` that the README names, with the sampler extracted from its layout.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. Each of them worked concrete cases through it at the worst corner and reported the faults they could show. A second reading of the plan and the specification added the park-and-track case at the end of the table. The table keeps each failing case, its severity, the fix that was taken and the run that covers it. A later review of the first cut added cases Q1 to Q9. Results are from the runs that the README names, with the sampler extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - ff_hot, vin 1.5 V: the boosted node reaches 3.3 to 3.4 V. An nfet with its gate there and its body at vssa sees 3.4 V gate to bulk, and a cascode with its gate at vdda sees vin + Vth drain to source.
      - serious
      - Every nfet with gate or drain on the boosted node or the boot capacitor's top plate sits in the switched p-well. The boosted gate discharges to the boot capacitor's bottom plate, not to ground.
-     - ``stress`` row stress_pairs, all six terminal pairs of every sampler device. The gate is now discharged before hold (Q1), but the discharge latch overstresses for under 1 ns (1.97 vdda at ss_cold), and the row is pending.
+     - ``stress`` row stress_pairs, all six terminal pairs of every sampler device. The gate is now discharged before hold (Q1), and the latch's 1.97 vdda at trk falling is gone, but sub-ns overshoots of the latch and window nodes leave 1.19 vdda at ss_cold, and the row is pending.
    * - R3
      - ss_cold, vcm 0.8 V: a plain nfet_01v8 top switch is near weak inversion, so top does not settle to vcm and the sampled charge depends on the last code.
      - serious
      - An nfet_01v8_lvt (36 um) in parallel with a pfet (10 um), about 430 ohm at ss_cold, with a half-width dummy. The reference array on the comparator's other input carries the same switch.
-     - ``cdac`` row top_switch_tau (2.17 ns at ss_cold), ``top_leak`` row top_switch_leak (0.110 mV at worst), ``tracking`` row tracking_top (1.19 mV at ss_cold against vcm at its source, pending). The switch was redesigned for Q4 and Q5.
+     - ``cdac`` row top_switch_tau (1.62 ns at ss_cold), ``top_leak`` row top_switch_leak (0.102 mV at worst), ``tracking`` row tracking_top (0.630 mV at ss_cold against vcm at its source, pending, out of reach). The switch was redesigned for Q4 and Q5.
    * - R4
      - Tracking in s = 0 to 4 and sampling at the start of s = 5 left about 20 ns for the largest trial and no cycle to park.
      - serious
@@ -60,8 +60,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - R10
      - tt, vin 0.05 V, code 34: with 2 pF on vcm, parking moves top and vcm to about 1.9 V and tracking pulls them to about -0.3 V.
      - serious
-     - 16 pF or more on vcm at every corner, eleven 30 x 30 um MIM plates (16.2 pF at the low capacitance corner).
-     - ``stress`` rows stress_top_low and stress_top_high, met at every corner (0.165 V and 0.101 V of headroom at worst), and stress_top_vcm (0.280 V at ss_cold). ``tracking`` row tracking_top, met (0.147 mV at ss_cold).
+     - 16 pF or more on vcm at every corner, ten 30 x 30 um MIM plates (16.08 pF at the low capacitance corner).
+     - ``stress`` rows stress_top_low and stress_top_high, met at every corner (0.158 V and 0.086 V of headroom at worst), and stress_top_vcm (0.280 V at ss_cold). ``tracking`` row tracking_top, missed (0.630 mV at ss_cold against vcm at its source, pending, out of reach).
    * - R11
      - tt, 0.65 V, no mismatch: kickback and the top switch's charge divide unequally between the floating top plate and the decoupled vcm, an offset of 0.5 to 1.5 LSB.
      - serious
@@ -75,13 +75,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - Q1
      - ss_cold, vin 1.45 V: the discharge device's gate reaches only vdda while its source sits at vin, so the boosted gate stays up into hold. hold then grounds the bottom plate and the p-well under it (1.86 vdda across a finger), and the fingers stay on into the first trial (sfdr 10.5 dB).
      - serious
-     - A latch floating on the boot capacitor switches the ramp pfet off and the discharge nfet on as trk falls, with a full vdda of drive at every vin. A return switch holds the bottom plate at vin until hold, so the gate's charge ends on vin. The latch's kick was grown to 10 x 10 um for the 25 fF of extracted wiring on its node.
-     - ``sampler`` rows sampler_discharge_low, sampler_discharge_high and sampler_fingers_off, ``stress`` and ``sfdr``, all corners, on the extracted sampler. Discharge met at every corner (gate 0.058 V below vin at worst as hold rises) and sfdr met (71.13 dB at ss_cold). The fingers are off 0.166 ns after drv_en rises at ff_hot, and the latch itself overstresses for under 1 ns (stress_pairs 1.97 vdda), both open and listed.
+     - A latch floating on the boot capacitor switches the ramp pfet off and the discharge nfet on as trk falls, with a full vdda of drive at every vin. A return switch holds the bottom plate at vin until hold, so the gate's charge ends on vin. The latch's gates are driven from the boot capacitor's bottom plate, its kick is 11 x 11 um for the extracted wiring on its node and the low MIM corner, and the bottom plate is grounded through a W 4 device so the fingers are off before drv_en.
+     - ``sampler`` rows sampler_discharge_low, sampler_discharge_high and sampler_fingers_off, ``stress`` and ``sfdr``, all corners, on the extracted sampler. Discharge met at every corner (gate within 0.026 V of vin as hold rises), the fingers off 0.751 ns before drv_en at ff_hot, and sfdr met (70.67 dB at ss_cold). The latch's junctions are forward biased by up to 0.48 V for under 1 ns (stress_forward_bias, open and listed).
    * - Q2
      - The stress bench judged sampler devices only. The comparator's clocked input dummies see vdda minus top from gate to source, and the p-well against vdda had a probe that no row judged.
      - serious
      - The stress bench walks coiboot_analog and every leaf in it (2454 devices) and judges each switched p-well against its deep n-well.
-     - ``stress`` rows stress_pairs and stress_forward_bias. Open: 1.97 vdda and 0.28 V at ss_cold, from the sampler latch and logic-node overshoots (pending, three attempts recorded).
+     - ``stress`` rows stress_pairs and stress_forward_bias. Open: 1.19 vdda at ss_cold and 0.48 V at ff_hot, from sub-ns overshoots in the sampler latch and, for the pairs, plain-inverter bumps in every block (pending, attempts recorded). phase_gen's and the drivers' stack nodes were mended.
    * - Q3
      - The kit's diode_pw2dn stops the transient at 11 ns with "Timestep too small", so the well junction has a MIM stand-in.
      - tool
@@ -96,24 +96,24 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - ff, 1.6 V, 110 C, top near 1.5 V: the pfet half with 0.1 V of gate margin leaked 2.55 mV over 750 ns.
      - serious
      - The pfet half is L 0.2 and the nfet half L 0.25. The leakage bench holds top near 0.085 V and near 1.52 V.
-     - ``top_leak`` row top_switch_leak, at 1.6 and 1.98 V at every corner. Met: 0.110 mV at worst (ff_hot, 1.98 V, top near 0.07 V).
+     - ``top_leak`` row top_switch_leak, at 1.6 and 1.98 V at every corner. Met: 0.102 mV at worst (ff_hot, 1.98 V).
    * - Q6
      - The corners do not hold the worst case for settling (ss at 1.6 V and 110 C) or non-overlap (ff at 1.98 V and -20 C).
      - not serious
      - Each block's shortest bench runs at the crossings by ``make crossings``, recorded in doc/crossings.md.
-     - doc/crossings.md. The top switch, park, leakage, comparator and phases meet their rows at every crossing; the sampler's boost and fingers-off rows do not (pending row crossings_sampler).
+     - doc/crossings.md. The top switch, park, leakage, comparator and phases meet their rows at every crossing; the sampler's boost at vin 1.45 V and its change over vin, and finger 9's time constant at ss, 1.6 V, 110 C, do not (pending row crossings_sampler).
    * - Q7
      - The cdac, cmp_noise, phases and sfdr benches did not load their block as coiboot_analog does.
      - serious
-     - The cdac bench has 11 vcm plates, the reference array and the comparator. cmp_noise takes inn from the reference array, phases loads cmp_clk with the comparator, every comparator output carries a kit buf_2, and the sfdr stand-in parks for one cycle after a code that follows the sample.
+     - The cdac bench has the converter's ten vcm plates, the reference array and the comparator. cmp_noise takes inn from the reference array, phases loads cmp_clk with the comparator, every comparator output carries a kit buf_2, and the sfdr stand-in parks for one cycle after a code that follows the sample.
      - ``cdac``, ``cmp_noise``, ``phases`` and ``sfdr``.
    * - Q8
      - The power bench printed the power of a parked converter when the logic did not run, cmp_speed never checked its overdrive, cmp_noise never checked its operating point, and measurements inside ``.control`` blocks had no known-answer case.
      - serious
-     - The power run fails without eight valid pulses, cmp_speed fails unless the overdrive is 0.7 mV within 2 % in both signs, and cmp_noise prints no figure off its integration point. tests/measures.test runs the phases, power and cdac control blocks on small passive circuits. That case found the phases bench reading a negative separation as a positive one.
+     - The power run fails without eight valid pulses, cmp_speed fails unless the overdrive is 0.7 mV within 2 % in both signs, and cmp_noise prints no figure off its integration point. tests/measures.test runs the phases, power, cdac, Ron, top_leak and sampler control blocks on small passive circuits. That case found the phases bench reading a negative separation as a positive one.
      - ``make test`` (measures, cmp_speed, sfdr).
    * - Q9
      - Grounding the sampler's body gives a Ron ratio of 1.14 to 1.22, inside the limit, so a fault built on it would not be caught.
      - not serious
      - The planted fault types the boot capacitor's plate side 1.73 um for 17.3 um, in the schematic and the layout alike.
-     - ``[[fault]]`` on spec:ron_ratio in signoff/coiboot.toml. Caught: ron_ratio 144 at tt.
+     - ``[[fault]]`` on spec:ron_ratio in signoff/coiboot.toml. Caught in the whole run of the previous change (ron_ratio 144 at tt). The patch was made again for the current layout script.

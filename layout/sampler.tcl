@@ -181,18 +181,21 @@ proc rail {kind net x1 x2 y} {
 # Row of devices {name model w l {drain gate source}} bottom-aligned, with its
 # source and drain channel between the rail and the devices and its gate channel
 # above them, one track for each net in the order first met. A tap column at
-# each end keeps every diffusion within reach of a tap.
-proc row {devices x0 kind railnet yrail} {
+# each end keeps every diffusion within reach of a tap. A compact row has no
+# rail: its tap net takes a track, and the tap columns span the devices only.
+# Tracks named in order come first, in that order.
+proc row {devices x0 kind railnet yrail {compact 0} {order {}}} {
     global track spacing pins
     set sdnets {}
     set gatenets {}
     foreach spec $devices {
         lassign [lindex $spec 4] drain gate source
         foreach net [list $drain $source] {
-            if {$net ne $railnet && $net ni $sdnets} {lappend sdnets $net}
+            if {($compact || $net ne $railnet) && $net ni $sdnets} {lappend sdnets $net}
         }
         if {$gate ni $gatenets} {lappend gatenets $gate}
     }
+    set sdnets [concat $order [lmap net $sdnets {expr {$net in $order ? [continue] : $net}}]]
 
     set y [expr {$yrail + 0.75}]
     foreach net $sdnets {
@@ -227,20 +230,28 @@ proc row {devices x0 kind railnet yrail} {
             lassign $pins($name,$terminal) px py1 py2
             if {$terminal eq "g"} {
                 stub $net $px $py1 $gatey($net)
-            } elseif {$net eq $railnet} {
+            } elseif {$net eq $railnet && !$compact} {
                 rect m1 [expr {$px - 0.13}] $yrail [expr {$px + 0.13}] [expr {$py1 + 0.2}]
             } else {
                 stub $net $px [expr {$py1 + 0.2}] $sdy($net)
             }
         }
     }
-    rail $kind $railnet [expr {$x0 - 0.1}] [expr {$right + 0.1}] $yrail
     set ends [list [expr {$x0 - 0.6}] [expr {$right + 0.6}]]
-    foreach column $ends {
-        tap $kind [expr {$column - 0.085}] $yrail [expr {$column + 0.085}] $high
-        rect m1 [expr {$column - 0.115}] $yrail [expr {$column + 0.115}] $high
+    if {$compact} {
+        foreach column $ends {
+            tap $kind [expr {$column - 0.085}] $bottom [expr {$column + 0.085}] $high
+            rect m1 [expr {$column - 0.115}] [expr {$sdy($railnet) + 0.2}] [expr {$column + 0.115}] $high
+            stub $railnet $column [expr {$sdy($railnet) + 0.2}] $sdy($railnet)
+        }
+    } else {
+        rail $kind $railnet [expr {$x0 - 0.1}] [expr {$right + 0.1}] $yrail
+        foreach column $ends {
+            tap $kind [expr {$column - 0.085}] $yrail [expr {$column + 0.085}] $high
+            rect m1 [expr {$column - 0.115}] $yrail [expr {$column + 0.115}] $high
+        }
+        rect m1 [expr {[lindex $ends 0] - 0.115}] [expr {$yrail - 0.2}] $x0 [expr {$yrail + 0.2}]
     }
-    rect m1 [expr {[lindex $ends 0] - 0.115}] [expr {$yrail - 0.2}] $x0 [expr {$yrail + 0.2}]
     return [dict create left $x0 right $right bottom $bottom high $high top [expr {$y - $track + 0.2}]]
 }
 
@@ -253,7 +264,7 @@ proc width {devices} {
     return $total
 }
 
-# N-well over a row and its rail
+# N-well over a row and its rail, or over its devices only
 proc nwell {placed yrail} {
     rect nwell [expr {[dict get $placed left] - 1.1}] [expr {$yrail - 0.5}] \
         [expr {[dict get $placed right] + 1.1}] [expr {[dict get $placed high] + 0.5}]
@@ -261,22 +272,23 @@ proc nwell {placed yrail} {
 
 # SPINES, LEFT TO RIGHT
 # Empty slots keep the boosted gate and the kicked latch nodes away from their neighbours.
-set spines {vssa - gate - vin pwell - pgate - pgq - kick win win_b gap trk hold hold_l hold_n trk_b vdda ctop cbot}
+set spines {vssa - gate - vin pwell - pgate - pgq - kick - win win_b gap on_g trk hold hold_l init_g hold_n trk_b vdda - ctop cbot}
 
 # FINGERS IN THE SWITCHED P-WELL
 # Largest finger in the middle, one shorted dummy at each end tied to the well taps.
 set fingers {
-    {MNdum1 0.42 pwell} {MNfd 0.42 bd} {MNf1 0.42 b1} {MNf3 0.42 b3} {MNf5 1.25 b5}
-    {MNf7 5 b7} {MNf9a 5 b9} {MNf9b 5 b9} {MNf9c 5 b9} {MNf9d 5 b9}
-    {MNf8a 5 b8} {MNf8b 5 b8} {MNf6 2.5 b6} {MNf4 0.63 b4} {MNf2 0.42 b2}
+    {MNdum1 0.42 pwell} {MNfd 0.42 bd} {MNf1 0.42 b1} {MNf3 0.42 b3} {MNf5 1.065 b5}
+    {MNf7 4.25 b7} {MNf9a 4.25 b9} {MNf9b 4.25 b9} {MNf9c 4.25 b9} {MNf9d 4.25 b9}
+    {MNf8a 4.25 b8} {MNf8b 4.25 b8} {MNf6 2.125 b6} {MNf4 0.53 b4} {MNf2 0.42 b2}
     {MNf0 0.42 b0} {MNdum2 0.42 pwell}
 }
+set fingerw 4.25
 set fingerpitch 1.1
 set dnwleft 1.0
 set dnwbottom 2.6
 set platey 0.6                                   ;# drain pads to the plates
 set viny 1.5
-set fingertop [expr {$dnwbottom + 1.03 + 0.5 + 5}]
+set fingertop [expr {$dnwbottom + 1.03 + 0.5 + $fingerw}]
 set tapleft [expr {$dnwleft + 1.03 + 0.5}]
 set x [expr {$tapleft + 0.95}]
 foreach spec $fingers {
@@ -315,19 +327,21 @@ foreach spec $fingers {
     stub $net $dx [expr {$dy1 + 0.2}] $platey
 }
 foreach column [list $tapleft $tapright] {
-    tap p [expr {$column - 0.085}] [expr {$fingertop - 5}] [expr {$column + 0.085}] $wellrail
-    rect m1 [expr {$column - 0.115}] [expr {$fingertop - 5}] [expr {$column + 0.115}] $wellrail
+    tap p [expr {$column - 0.085}] [expr {$fingertop - $fingerw}] [expr {$column + 0.085}] $wellrail
+    rect m1 [expr {$column - 0.115}] [expr {$fingertop - $fingerw}] [expr {$column + 0.115}] $wellrail
 }
 
 # BOOST, RETURN AND DISCHARGE DEVICES IN THE SWITCHED P-WELL
 set boost {
     {MNbotin nfet_01v8 4 0.15 {vin gate cbot}}
-    {MNtie nfet_01v8 2 0.15 {pwell gate cbot}}
+    {MNtie nfet_01v8 2 0.15 {pwell ctop cbot}}
     {MNret nfet_01v8 2 0.15 {vin gap cbot}}
     {MNdis nfet_01v8 1.5 0.15 {gate pgate cbot}}
     {MNpgdn nfet_01v8 0.42 0.5 {pgate pgq cbot}}
     {MNpgq nfet_01v8 0.42 0.15 {pgq pgate cbot}}
-    {MNon nfet_01v8 2 0.15 {vdda trk pgq}}
+    {MNon nfet_01v8 2 0.15 {vdda on_g pgq}}
+    {MNong nfet_01v8 1 0.15 {on_g kick cbot}}
+    {MNinitg nfet_01v8 0.42 0.15 {init_g hold_l cbot}}
 }
 set boostleft [expr {$tapright - 0.6 - [width $boost]}]
 set placed [row $boost $boostleft p pwell $wellrail]
@@ -348,17 +362,21 @@ via2 $spinex(vdda) $strapy
 reach vdda $strapy
 
 # BOOT DOMAIN PULL-UPS IN THE CTOP N-WELL
-# Next to the well, so that the latch's two halves are close. The n-well keeps 4.5 um from the deep n-well.
+# Next to the well, so that the latch's two halves are close. The row is compact,
+# because its n-well loads the boosted node through the substrate (120 aF/um2),
+# and its channel runs over the 4.5 um between that n-well and the deep n-well.
 set boot {
     {MPcharge pfet_01v8 0.42 4 {vdda gate ctop}}
-    {MPramp pfet_01v8 0.42 2 {gate pgate ctop}}
-    {MPpgup pfet_01v8_hvt 3 0.15 {pgate pgq ctop}}
+    {MPramp pfet_01v8 0.42 1 {gate pgate ctop}}
+    {MPpgup pfet_01v8_hvt 1 0.15 {pgate pgq ctop}}
     {MPpgq pfet_01v8_hvt 1 0.15 {pgq pgate ctop}}
-    {MPinit pfet_01v8 1 0.15 {pgate hold_n vdda}}
+    {MPinit pfet_01v8 2 0.15 {pgate init_g vdda}}
 }
-set bootrail [expr {max([dict get $placed top] + 1.2, $dnwtop + 4.5 + 0.6)}]
-set placed [row $boot [expr {$spine0 - 1.5 - [width $boot]}] n ctop $bootrail]
-nwell $placed $bootrail
+set boottracks {vdda pgate gate ctop pgq}
+set channel [expr {0.6 + [llength $boottracks] * $track}]
+set bootrail [expr {max([dict get $placed top] + 1.2, $dnwtop + 4.5 + 0.5 - $channel)}]
+set placed [row $boot [expr {$spine0 - 1.5 - [width $boot]}] n ctop $bootrail 1 $boottracks]
+nwell $placed [dict get $placed bottom]
 set boothigh [dict get $placed high]
 
 # PHASE LOGIC PULL-DOWNS AND GROUNDS IN THE SUBSTRATE
@@ -372,8 +390,8 @@ set substrate {
     {MNwinb2 nfet_01v8 0.42 0.15 {win_b win vssa}}
     {MNgap1 nfet_01v8 0.42 0.15 {gap trk vssa}}
     {MNgap2 nfet_01v8 0.42 0.15 {gap win_b vssa}}
-    {MNbotgnd nfet_01v8 1 0.15 {cbot hold_l vssa}}
-    {MNground nfet_01v8 4 0.15 {pwell hold_l vssa}}
+    {MNbotgnd nfet_01v8 4 0.15 {cbot hold_l vssa}}
+    {MNground nfet_01v8 4 0.15 {pwell hold_l cbot}}
 }
 set substraterail [expr {[dict get $placed top] + 0.6}]
 set placed [row $substrate 1.5 p vssa $substraterail]
@@ -389,6 +407,8 @@ set supply {
     {MPwinb2 pfet_01v8 1 0.15 {win_b win winb_s}}
     {MPgap1 pfet_01v8 1 0.15 {gap_s trk vdda}}
     {MPgap2 pfet_01v8 1 0.15 {gap win_b gap_s}}
+    {MPong pfet_01v8 2 0.15 {on_g kick vdda}}
+    {MPinitg pfet_01v8 0.42 0.15 {init_g hold_l vdda}}
     {MPret1 pfet_01v8 4 0.15 {ret_p win_b vin}}
     {MPret2 pfet_01v8 4 0.15 {cbot trk ret_p}}
     {MPcbot pfet_01v8 6 6 {vdda cbot vdda}}
@@ -410,16 +430,17 @@ capacitor Cboot $bootside $bootside 2 $capx $capy
 set plate [expr {$capy - $bootside / 2.0 - 0.6}]
 rect m3 [expr {$spinex(cbot) - 0.2}] [expr {$plate - 0.5}] [expr {$capx - $half + 0.2}] [expr {$plate + 0.5}]
 reach cbot $plate
-set topplate [expr {$capy + $bootside / 2.0 + 0.6}]
-via3 $spinex(ctop) $topplate
-rect m4 $spinex(ctop) [expr {$topplate - 0.5}] [expr {$capx - $half + 1.5}] [expr {$topplate + 0.5}]
-reach ctop $topplate
+# ctop enters the lower plate just above its own track, so its spine stays short
+set strap [expr {$bootrail + 0.75 + [lsearch $boottracks ctop] * $track + $track}]
+via3 $spinex(ctop) $strap
+rect m4 $spinex(ctop) [expr {$strap - 0.5}] [expr {$capx - $half + 1.5}] [expr {$strap + 0.5}]
+reach ctop $strap
 
 # SMALL CAPACITORS
 # They are stacked up from the well rail's height right of the spines, over
 # bare substrate, so that their bottom plates couple to no track.
 set capacitors {
-    {Ckick 10 10 kick pgate}
+    {Ckick 11 11 kick pgate}
 }
 set y [expr {$wellrail - 1.0}]
 set below {}

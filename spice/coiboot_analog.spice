@@ -6,11 +6,11 @@ xsampler vin b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd trk trk_b hold pwell vdda vssa sam
 
 * P-WELL JUNCTION
 * The kit's diode_pw2dn stalls ngspice's time step in transient (the deck in
-* tests/cases/well_diode_stall.sp), so the junction of the drawn 20.5 x 17.2 um
-* well (352.6 um2, 75.4 um) is carried by a MIM of its zero-bias capacitance,
-* about 122 fF at tt less the 42 fF of well overlap that the extraction of the
+* tests/cases/well_diode_stall.sp), so the junction of the drawn 20.5 x 18.05 um
+* well (370.0 um2, 77.1 um) is carried by a MIM of its zero-bias capacitance,
+* about 128 fF at tt less the 44 fF of well overlap that the extraction of the
 * drawn sampler already holds. Its bias is checked in the stress bench.
-xcwell pwell vdda sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcwell pwell vdda sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15
 
 * CAPACITOR ARRAY
 xcdac b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd top vcm trk_e vdda vssa cdac
@@ -40,7 +40,9 @@ xcmp top cmp_ref cmp_clk cmp_out vdda vssa comparator
 xphase clk sample park cmp_en trk_e trk trk_b hold drv_en park_d cmp_clk vdda vssa phase_gen
 
 * VCM DECOUPLING
-* Eleven 30 x 30 um plates keep at least 16 pF at the low capacitance corner (1.78 fF/um2).
+* Ten 30 x 30 um plates give 16.08 pF at the low capacitance corner (1.78 fF/um2),
+* just over the 16 pF floor. Each plate more slows the recovery of vcm from
+* the charge that the array dumps into it as tracking starts.
 xcvcm1 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvcm2 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvcm3 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -51,7 +53,6 @@ xcvcm7 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvcm8 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvcm9 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvcm10 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcvcm11 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ESTIMATED WIRE LOADS
 * Metal 2 and 3 at about 0.1 fF/um over field, for the routes expected

@@ -128,4 +128,75 @@ test ron-2.1 {a negative level prints no ratio} -body {
     spicerun::figure [passive::run benches/ron.sp [ron 7 -20]] ratio
 } -returnCodes error -result {ngspice printed no ratio}
 
+# TOP PLATE DRIFT
+# Both tops move at a constant rate from 0 to 900 ns, so a window of another
+# length reads another drift. Drifts are given in mV over 110 to 860 ns, the
+# low top falling and the high one rising.
+proc top_leak {low_mv high_mv} {
+    set low_slope [expr {-$low_mv * 1e-3 / 750}]
+    set high_slope [expr {$high_mv * 1e-3 / 750}]
+    set low [format "pwl(0 %.9f 900n %.9f)" [expr {0.085 - 110 * $low_slope}] [expr {0.085 + 790 * $low_slope}]]
+    set high [format "pwl(0 %.9f 900n %.9f)" [expr {1.52 - 110 * $high_slope}] [expr {1.52 + 790 * $high_slope}]]
+    return [join [list "vlow top_low 0 $low" "vhigh top_high 0 $high"] \n]
+}
+
+test top_leak-1.1 {both tops and their drifts, the low top drifting more} -body {
+    set text [passive::run benches/top_leak.sp [top_leak 0.3 0.2]]
+    list {*}[lmap name {top_low_v top_high_v} {format %.4f [spicerun::figure $text $name]}] \
+        {*}[lmap name {top_leak_low_mv top_leak_high_mv top_leak_mv} {format %.3f [spicerun::figure $text $name]}]
+} -result {0.0850 1.5200 0.300 0.200 0.300}
+
+test top_leak-1.2 {the high top drifting more} -body {
+    format %.3f [spicerun::figure [passive::run benches/top_leak.sp [top_leak 0.1 0.25]] top_leak_mv]
+} -result 0.250
+
+test top_leak-2.1 {a missing top prints no figure} -body {
+    spicerun::figure [passive::run benches/top_leak.sp [string map {{top_high 0} {top_hi 0}} [top_leak 0.3 0.2]]] top_leak_mv
+} -returnCodes error -match glob -result {ngspice: Error: *v(top_high)*}
+
+# SAMPLER FINGER AND GATE
+# The 100 uA step goes into R from b9 to vin and C from b9 to ground. vdda is
+# 1.6 V, so hold and drv_en are read at 0.8 V. The gate sits 1.52 V over vin in
+# the low track and 1.44 V in the high one, is 1.0 and 0.8 V over vin when hold
+# rises at 2000 and 3000 ns, and falls through 0.1 V at 2010 and 3008 ns.
+proc sampler {{drv_lo 2013} {hold_hi 3000} {ohm 50} {farad 100p}} {
+    set hold "pwl(0 1.6 1745n 1.6 1745.1n 0 1999.9n 0 2000.1n 1.6 2745n 1.6 2745.1n 0"
+    if {$hold_hi ne {}} {
+        append hold [format " %.1fn 0 %.1fn 1.6" [expr {$hold_hi - 0.1}] [expr {$hold_hi + 0.1}]]
+    }
+    append hold ")"
+    set drv [format "pwl(0 1.6 1740n 1.6 1740.1n 0 %.1fn 0 %.1fn 1.6 2740n 1.6 2740.1n 0 3011.9n 0 3012.1n 1.6)" \
+        [expr {$drv_lo - 0.1}] [expr {$drv_lo + 0.1}]]
+    set gate "pwl(0 0 1750n 0 1760n 1.57 1995n 1.57 2000n 1.05 2010n 0.1 2012n 0 2750n 0 2760n 2.89 2995n 2.89 3000n 2.25 3008n 0.1 3010n 0)"
+    set nodes {cbot ctop gap gap_s hold_l hold_n kick pgate pgq ret_p win win_b win_s winb_s on_g init_g}
+    set lines [list ".subckt gate_fixture" "vgate gate 0 $gate" {*}[lmap node $nodes {format "v$node $node 0 0"}] ".ends" \
+        "xs gate_fixture" "vvdda vdda 0 1.6" "vvin vin 0 pwl(0 0.05 2300n 0.05 2305n 1.45)" \
+        "vhold hold 0 $hold" "vdrv drv_en 0 $drv" "vtrk trk 0 0" "vpwell pwell 0 0" \
+        "itau 0 b9 pwl(0 0 1900n 0 1900.01n 100u 1992n 100u 1992.01n 0)" "r9 b9 vin $ohm" "c9 b9 0 $farad" \
+        {*}[lmap plate {b8 b7 b6 b5 b4 b3 b2 b1 b0 bd} {format "v$plate $plate 0 0"}]]
+    return [join $lines \n]
+}
+
+test sampler-1.1 {finger 9 time constant, boost and gate at hold, the low conversion's margin the least} -body {
+    set text [passive::run benches/sampler.sp [sampler]]
+    list {*}[lmap name {tau9_ns ron9_ohm} {format %.2f [spicerun::figure $text $name]}] \
+        {*}[lmap name {vgs_lo vgs_hi vgs_lo_over_vdda vgs_hi_over_vdda gate_over_vin_at_hold_lo_v gate_over_vin_at_hold_hi_v} {
+            format %.3f [spicerun::figure $text $name]
+        }] \
+        {*}[lmap name {fingers_off_margin_lo_ns fingers_off_margin_hi_ns fingers_off_margin_ns} {format %.2f [spicerun::figure $text $name]}]
+} -result {5.00 50.00 1.520 1.440 0.950 0.900 1.000 0.800 3.00 4.00 3.00}
+
+test sampler-1.2 {the high conversion's margin the least} -body {
+    format %.2f [spicerun::figure [passive::run benches/sampler.sp [sampler 2015]] fingers_off_margin_ns]
+} -result 4.00
+
+test sampler-1.3 {a shorter time constant with a higher resistance} -body {
+    set text [passive::run benches/sampler.sp [sampler 2013 3000 200 20p]]
+    lmap name {tau9_ns ron9_ohm} {format %.2f [spicerun::figure $text $name]}
+} -result {4.00 200.00}
+
+test sampler-2.1 {a hold edge that never comes prints no figure} -body {
+    spicerun::figure [passive::run benches/sampler.sp [sampler 2013 {}]] gate_over_vin_at_hold_hi_v
+} -returnCodes error -match glob -result {ngspice: Error: measure  t_hold_hi *out of interval}
+
 cleanupTests

@@ -83,6 +83,46 @@ C {lab_pin.sym} -1780 80 0 1 {name=l22 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -1820 50 0 0 {name=l23 sig_type=std_logic lab=trk}
 C {lab_pin.sym} -1780 50 0 1 {name=l24 sig_type=std_logic lab=vssa}
 T {W 1: about 90 fF of kick and wiring} -1730 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1800 200 0 0 {name=MPong W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1780 170 0 1 {name=l193 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -1780 230 0 1 {name=l194 sig_type=std_logic lab=on_g}
+C {lab_pin.sym} -1820 200 0 0 {name=l195 sig_type=std_logic lab=kick}
+C {lab_pin.sym} -1780 200 0 1 {name=l196 sig_type=std_logic lab=vdda}
+T {W 2: on_g must rise before the kick loses to MPpgup} -1730 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1800 350 0 0 {name=MNong W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1780 320 0 1 {name=l197 sig_type=std_logic lab=on_g}
+C {lab_pin.sym} -1780 380 0 1 {name=l198 sig_type=std_logic lab=cbot}
+C {lab_pin.sym} -1820 350 0 0 {name=l199 sig_type=std_logic lab=kick}
+C {lab_pin.sym} -1780 350 0 1 {name=l200 sig_type=std_logic lab=pwell}
+T {to cbot: on_g stays within vdda of pgq as trk falls} -1730 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1800 500 0 0 {name=MPinitg W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1780 470 0 1 {name=l201 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -1780 530 0 1 {name=l202 sig_type=std_logic lab=init_g}
+C {lab_pin.sym} -1820 500 0 0 {name=l203 sig_type=std_logic lab=hold_l}
+C {lab_pin.sym} -1780 500 0 1 {name=l204 sig_type=std_logic lab=vdda}
+T {minimum: small overlap, so init_g stays near vdda as hold_l rises} -1730 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1800 650 0 0 {name=MNinitg W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1780 620 0 1 {name=l205 sig_type=std_logic lab=init_g}
+C {lab_pin.sym} -1780 680 0 1 {name=l206 sig_type=std_logic lab=cbot}
+C {lab_pin.sym} -1820 650 0 0 {name=l207 sig_type=std_logic lab=hold_l}
+C {lab_pin.sym} -1780 650 0 1 {name=l208 sig_type=std_logic lab=pwell}
+T {to cbot: init_g follows cbot down as hold rises} -1730 630 0 0 0.2 0.2 {}
 T {TRACKING WINDOW AND GAP} -1350 -820 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1300 -700 0 0 {name=MPwin1 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -232,7 +272,7 @@ C {lab_pin.sym} -780 -250 0 1 {name=l82 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -820 -280 0 0 {name=l83 sig_type=std_logic lab=cbot}
 C {lab_pin.sym} -780 -280 0 1 {name=l84 sig_type=std_logic lab=vdda}
 T {inverted near 0 V: holds cbot while the ramp starts} -730 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -800 -140 0 0 {name=MNbotgnd W=1 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -800 -140 0 0 {name=MNbotgnd W=4 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -241,7 +281,7 @@ C {lab_pin.sym} -780 -170 0 1 {name=l85 sig_type=std_logic lab=cbot}
 C {lab_pin.sym} -780 -110 0 1 {name=l86 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -820 -140 0 0 {name=l87 sig_type=std_logic lab=hold_l}
 C {lab_pin.sym} -780 -140 0 1 {name=l88 sig_type=std_logic lab=vssa}
-T {weaker than MNground, so pwell falls first} -730 -160 0 0 0.2 0.2 {}
+T {W 4: cbot and pwell below 0.1 V before drv_en} -730 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -800 0 0 0 {name=MNbotin W=4 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -283,11 +323,11 @@ C {lab_pin.sym} -820 420 0 0 {name=l103 sig_type=std_logic lab=trk}
 C {lab_pin.sym} -780 420 0 1 {name=l104 sig_type=std_logic lab=vdda}
 T {W 4: on only after trk falls} -730 400 0 0 0.2 0.2 {}
 T {FLOATING LATCH, RAMP AND DISCHARGE} -350 -820 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -700 0 0 {name=Ckick model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -700 0 0 {name=Ckick model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} -300 -730 0 0 {name=l105 sig_type=std_logic lab=kick}
 C {lab_pin.sym} -300 -670 0 0 {name=l106 sig_type=std_logic lab=pgate}
-T {10 x 10 um, about 210 fF: flips the latch against 25 fF of extracted wiring on pgate} -270 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} -300 -550 0 0 {name=MPpgup W=3 L=0.15 nf=1 mult=1
+T {11 x 11 um, about 250 fF: a 10 x 10 um kick loses the gap flip at ss, 1.6 V, -20 C with the MIM at its low corner} -270 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -300 -550 0 0 {name=MPpgup W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -296,7 +336,7 @@ C {lab_pin.sym} -280 -580 0 1 {name=l107 sig_type=std_logic lab=ctop}
 C {lab_pin.sym} -280 -520 0 1 {name=l108 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} -320 -550 0 0 {name=l109 sig_type=std_logic lab=pgq}
 C {lab_pin.sym} -280 -550 0 1 {name=l110 sig_type=std_logic lab=ctop}
-T {hvt W 3: pgate follows ctop down as hold grounds cbot, leaks little in track} -230 -570 0 0 0.2 0.2 {}
+T {hvt W 1: weak keeper, MPinit helps pgate follow ctop down in hold} -230 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -400 0 0 {name=MNpgdn W=0.42 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -334,20 +374,20 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 20 0 1 {name=l123 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -280 80 0 1 {name=l124 sig_type=std_logic lab=pgq}
-C {lab_pin.sym} -320 50 0 0 {name=l125 sig_type=std_logic lab=trk}
+C {lab_pin.sym} -320 50 0 0 {name=l125 sig_type=std_logic lab=on_g}
 C {lab_pin.sym} -280 50 0 1 {name=l126 sig_type=std_logic lab=pwell}
-T {W 2: lifts pgq as trk rises, off while pgq is above vdda} -230 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 200 0 0 {name=MPinit W=1 L=0.15 nf=1 mult=1
+T {W 2: lifts pgq as on_g rises, off while pgq is above vdda} -230 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 200 0 0 {name=MPinit W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 170 0 1 {name=l127 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -280 230 0 1 {name=l128 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} -320 200 0 0 {name=l129 sig_type=std_logic lab=hold_n}
+C {lab_pin.sym} -320 200 0 0 {name=l129 sig_type=std_logic lab=init_g}
 C {lab_pin.sym} -280 200 0 1 {name=l130 sig_type=std_logic lab=ctop}
-T {W 1: beats MNpgdn, so every hold ends switched off} -230 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 350 0 0 {name=MPramp W=0.42 L=2 nf=1 mult=1
+T {W 2: beats MNpgdn, and pulls pgate toward vdda as hold grounds cbot} -230 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 350 0 0 {name=MPramp W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -356,7 +396,7 @@ C {lab_pin.sym} -280 320 0 1 {name=l131 sig_type=std_logic lab=ctop}
 C {lab_pin.sym} -280 380 0 1 {name=l132 sig_type=std_logic lab=gate}
 C {lab_pin.sym} -320 350 0 0 {name=l133 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} -280 350 0 1 {name=l134 sig_type=std_logic lab=ctop}
-T {L 2: weak, sets the 10 to 20 ns turn-on} -230 330 0 0 0.2 0.2 {}
+T {L 1: slow enough for top to follow through its switch, fast enough to leave vcm time to settle} -230 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 500 0 0 {name=MNdis W=1.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -375,21 +415,21 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -730 0 1 {name=l141 sig_type=std_logic lab=pwell}
 C {lab_pin.sym} 220 -670 0 1 {name=l142 sig_type=std_logic lab=cbot}
-C {lab_pin.sym} 180 -700 0 0 {name=l143 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 180 -700 0 0 {name=l143 sig_type=std_logic lab=ctop}
 C {lab_pin.sym} 220 -700 0 1 {name=l144 sig_type=std_logic lab=pwell}
-T {tied through cbot, so pwell never leads cbot} 270 -720 0 0 0.2 0.2 {}
+T {gate on ctop: ties pwell to cbot in every phase, with vdda of drive} 270 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -550 0 0 {name=MNground W=4 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -580 0 1 {name=l145 sig_type=std_logic lab=pwell}
-C {lab_pin.sym} 220 -520 0 1 {name=l146 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 220 -520 0 1 {name=l146 sig_type=std_logic lab=cbot}
 C {lab_pin.sym} 180 -550 0 0 {name=l147 sig_type=std_logic lab=hold_l}
 C {lab_pin.sym} 220 -550 0 1 {name=l148 sig_type=std_logic lab=vssa}
-T {outside the switched well} 270 -570 0 0 0.2 0.2 {}
+T {to cbot: pwell follows cbot down and never leads it} 270 -570 0 0 0.2 0.2 {}
 T {FINGERS, ONE PER BOTTOM PLATE} 650 -820 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -700 0 0 {name=MNf9 W=20 L=0.15 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 -700 0 0 {name=MNf9 W=17 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -398,8 +438,8 @@ C {lab_pin.sym} 720 -730 0 1 {name=l149 sig_type=std_logic lab=b9}
 C {lab_pin.sym} 720 -670 0 1 {name=l150 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 680 -700 0 0 {name=l151 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 720 -700 0 1 {name=l152 sig_type=std_logic lab=pwell}
-T {512 units, near 100 ohm at ss_cold} 770 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -570 0 0 {name=MNf8 W=10 L=0.15 nf=2 mult=1
+T {512 units: 0.27 ns at ss_cold, no wider, because gate load costs boost} 770 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -570 0 0 {name=MNf8 W=8.5 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -409,7 +449,7 @@ C {lab_pin.sym} 720 -540 0 1 {name=l154 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 680 -570 0 0 {name=l155 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 720 -570 0 1 {name=l156 sig_type=std_logic lab=pwell}
 T {W scales with C} 770 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -440 0 0 {name=MNf7 W=5 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 -440 0 0 {name=MNf7 W=4.25 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -418,7 +458,7 @@ C {lab_pin.sym} 720 -470 0 1 {name=l157 sig_type=std_logic lab=b7}
 C {lab_pin.sym} 720 -410 0 1 {name=l158 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 680 -440 0 0 {name=l159 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 720 -440 0 1 {name=l160 sig_type=std_logic lab=pwell}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -310 0 0 {name=MNf6 W=2.5 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 -310 0 0 {name=MNf6 W=2.125 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -427,7 +467,7 @@ C {lab_pin.sym} 720 -340 0 1 {name=l161 sig_type=std_logic lab=b6}
 C {lab_pin.sym} 720 -280 0 1 {name=l162 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 680 -310 0 0 {name=l163 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 720 -310 0 1 {name=l164 sig_type=std_logic lab=pwell}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -180 0 0 {name=MNf5 W=1.25 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 -180 0 0 {name=MNf5 W=1.065 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -436,7 +476,7 @@ C {lab_pin.sym} 720 -210 0 1 {name=l165 sig_type=std_logic lab=b5}
 C {lab_pin.sym} 720 -150 0 1 {name=l166 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 680 -180 0 0 {name=l167 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 720 -180 0 1 {name=l168 sig_type=std_logic lab=pwell}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -50 0 0 {name=MNf4 W=0.63 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 -50 0 0 {name=MNf4 W=0.53 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

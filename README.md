@@ -20,18 +20,18 @@ coiboot is a 10-bit, 1 MS/s successive-approximation ADC hard IP on SKY130 for o
 
 The sampler is drawn in Magic and every converter bench simulates its extracted netlist. The other blocks are simulated as schematics, and the logic runs in Icarus through d_cosim. `signoff run signoff/sampler.toml` gives SIGNOFF PASS (DRC, LVS in netgen, extraction, and the Ron ratio on the extracted sampler at all three corners). `signoff run signoff/coiboot.toml` is SIGNOFF OPEN: every row that is not met, and every part not built yet, is listed in `signoff/pending`.
 
-Figures are the worst over the corners that each row names (tt 1.8 V 27 C, ss_cold 1.6 V -20 C, ff_hot 1.98 V 110 C), from `signoff run signoff/coiboot.toml` and `signoff run signoff/sampler.toml` on this tree (24 December 2026). "extracted" means the sampler extracted from its layout with the other blocks on the schematic.
+Figures are the worst over the corners that each row names (tt 1.8 V 27 C, ss_cold 1.6 V -20 C, ff_hot 1.98 V 110 C). They come from `signoff sim signoff/coiboot.toml BENCH --corner CORNER`, one run for each bench and corner on this tree (24 December 2026), and ron_ratio from `signoff run signoff/sampler.toml`. "extracted" means the sampler extracted from its layout with the other blocks on the schematic.
 
 | row | figure | limit | worst corner | from | status |
 |---|---|---|---|---|---|
-| ron_ratio, 0.05 to 1.45 V | 1.055 | at most 1.3 (1.15 stretch) | ss_cold | extracted | met, stretch met |
-| sfdr, 468.75 kHz | 71.13 dB (72.94 at tt, 74.91 at ff_hot) | at least 66 dB | ss_cold | extracted | met |
-| convert_typical, slow ramp | 0.702 LSB | at most 1 LSB | tt | extracted | met |
+| ron_ratio, 0.05 to 1.45 V | 1.044 | at most 1.3 (1.15 stretch) | ss_cold | extracted | met, stretch met |
+| sfdr, 468.75 kHz | 70.67 dB (73.01 at tt, 75.18 at ff_hot) | at least 66 dB | ss_cold | extracted | met |
+| convert_typical, slow ramp | 0.700 LSB | at most 1 LSB | tt | extracted | met |
 | convert_corners, eight DC inputs | 8 of 8 | 8 | every corner | extracted | met |
-| dc_accuracy, eight DC inputs | 1.233 LSB | at most 2 LSB | ff_hot | extracted | met |
-| cmp_resolve, 40 seeds | 7.35 ns | at most 20 ns | ss_cold | schematic | met |
+| dc_accuracy, eight DC inputs | 1.167 LSB | at most 2 LSB | ff_hot | extracted | met |
+| cmp_resolve, 40 seeds | 7.34 ns | at most 20 ns | ss_cold | schematic | met |
 | cmp_noise, .noise estimate | 0.306 mV rms | at most 0.6 mV | ff_hot | schematic | met |
-| power | 28.9 uW | at most 250 uW | tt | extracted | met |
+| power | 29.2 uW | at most 250 uW | tt | extracted | met |
 | model_sndr, model_agreement | not built | 55 dB, 1 LSB | | model | open |
 | logic_bench, logic_reset, flow | not built | 0 failures, 0 slack | | logic | open |
 
@@ -39,29 +39,30 @@ The project's own rows, from the budgets of the architecture:
 
 | row | figure | limit | worst corner | status |
 |---|---|---|---|---|
-| tracking_top, top minus vcm at its source after a full-scale step | 1.19 mV | at most 0.37 mV | ss_cold | open |
-| tracking_finger, plate minus vin at its source after a full-scale step | 0.018 mV | at most 0.37 mV | ss_cold | met |
-| stress_pairs, worst terminal pair of any device over vdda | 1.97 | at most 1 | ss_cold | open |
-| stress_forward_bias | 0.282 V | at most 0.25 V | ss_cold | open |
-| stress_top_low, headroom above -0.1 V | 0.136 V | at least 0 | tt | met |
-| stress_top_high, headroom below vdda + 0.1 V | 0.113 V | at least 0 | ss_cold | met |
+| tracking_top, top minus vcm at its source after a full-scale step | 0.625 mV | at most 0.37 mV | ss_cold | open, out of reach |
+| tracking_finger, plate minus vin at its source after a full-scale step | 0.018 mV | at most 0.37 mV | ff_hot | met |
+| stress_pairs, worst terminal pair of any device over vdda | 1.189 | at most 1 | ss_cold | open |
+| stress_forward_bias | 0.481 V | at most 0.25 V | ff_hot | open |
+| stress_top_low, headroom above -0.1 V | 0.158 V | at least 0 | ff_hot | met |
+| stress_top_high, headroom below vdda + 0.1 V | 0.086 V | at least 0 | ss_cold | met |
 | stress_top_vcm, top within 0.4 V of vcm with the switch closed | 0.280 V | at most 0.4 V | ss_cold | met |
-| sampler_boost_low and _high, boosted vgs over vdda | 0.863 | at least 0.9 | ff_hot | open |
-| sampler_boost_flat, vgs change over the range | 3.4 % | at most 3 % | ff_hot | open |
-| sampler_discharge_low and _high, gate minus vin as hold rises | -0.058 to -0.001 V | -0.25 to 0.1 V | every corner | met |
-| sampler_fingers_off, margin before drv_en | -0.166 ns | at least 0 | ff_hot | open |
-| sampler_finger_tau, finger 9 on 512 units | 0.226 ns | at most 0.3 ns | ss_cold | met |
-| top_switch_tau | 2.17 ns | at most 5 ns | ss_cold | met |
-| top_switch_leak, top near 0.07 and 1.52 V, at 1.6 and 1.98 V | 0.110 mV | at most 0.37 mV | ff_hot, 1.98 V | met |
-| msb_trial_settle, to 1/4 LSB | 11.0 ns | at most 24 ns | ss_cold | met |
+| sampler_boost_low, boosted vgs over vdda at vin 0.05 V | 0.902 | at least 0.9 | ff_hot | met |
+| sampler_boost_high, boosted vgs over vdda at vin 1.45 V | 0.877 | at least 0.9 | ff_hot | open, out of reach |
+| sampler_boost_flat, vgs change over the range | 2.8 % | at most 3 % | ff_hot | met |
+| sampler_discharge_low and _high, gate minus vin as hold rises | -0.026 to 0.002 V | -0.25 to 0.1 V | every corner | met |
+| sampler_fingers_off, margin before drv_en | 0.751 ns | at least 0 | ff_hot | met |
+| sampler_finger_tau, finger 9 on 512 units | 0.267 ns | at most 0.3 ns | ss_cold | met |
+| top_switch_tau | 1.62 ns | at most 5 ns | ss_cold | met |
+| top_switch_leak, top near 0.07 and 1.52 V, at 1.6 and 1.98 V | 0.102 mV | at most 0.37 mV | ff_hot, 1.98 V | met |
+| msb_trial_settle, to 1/4 LSB | 12.1 ns | at most 24 ns | ss_cold | met |
 | park_bump | 0.281 V | at most 0.4 V | ss_cold | met |
-| phase_separation | 1.46 ns | at least 1 ns | ff_hot | met |
-| cmp_offset_systematic, no mismatch, loaded as in the converter | 0.069 mV | within 0.73 mV | ff_hot | met |
-| cmp_offset_sigma, untrimmed, 40 seeds | 3.19 mV | at most 5 mV | ss_cold | met |
+| phase_separation | 1.48 ns | at least 1 ns | ff_hot | met |
+| cmp_offset_systematic, no mismatch, loaded as in the converter | 0.064 mV | within 0.73 mV | ff_hot | met |
+| cmp_offset_sigma, untrimmed, 40 seeds | 3.06 mV | at most 5 mV | ss_cold | met |
 
-Both planted faults of this stage are caught: a boot capacitor typed ten times too small in schematic and layout (ron_ratio 144 at tt) and a b9 finger wired to the b8 plate in the layout (LVS). The open rows and their causes are in `signoff/pending`, the failures met on the way and the attempts on the open rows in `doc/design_notes.md`, and the design review with the run that covers each case in `doc/design_review.rst`. Outside CI, `doc/crossings.md` holds each block's shortest bench at the crossings of the ranges, and `doc/sfdr_reltol.md` the sfdr figure at reltol 1e-5 (73.09 dB against 72.94 dB at tt).
+"Out of reach" marks a row that analysis and three recorded attempts in `doc/design_notes.md` show cannot be met within the architecture. Both planted faults of this stage are caught: a boot capacitor typed ten times too small in schematic and layout (ron_ratio past 1.3) and a b9 finger wired to the b8 plate in the layout (LVS). The open rows and their causes are in `signoff/pending`, the failures met on the way and the attempts on the open rows in `doc/design_notes.md`, and the design review with the run that covers each case in `doc/design_review.rst`. Outside CI, `doc/crossings.md` holds each block's shortest bench at the crossings of the ranges, and `doc/sfdr_reltol.md` the sfdr figure at reltol 1e-5 on an earlier state of the design (73.09 dB against 72.94 dB at tt).
 
-The whole `signoff run signoff/coiboot.toml` took 37 minutes of wall time on 8 cores, with other runs beside it. The ramp, with a 5 ns TMAX, is the longest bench and sets that time.
+The whole `signoff run signoff/coiboot.toml` took 37 minutes of wall time on 8 cores in the previous change's run, with other runs beside it. The ramp, with a 5 ns TMAX, is the longest bench and sets that time.
 
 ![the drawn sampler](doc/sampler_layout.png)
 

@@ -29,6 +29,17 @@ Each note is a design failure met while building the converter, with its cause a
 - **Delay cell inverted.** The first delay cell had three inversions, so every delayed phase was inverted and the reset state was wrong. It now has two.
 - **Unequal delay edges.** The cell's nfet edge was faster than its pfet edge (1.3 ns against 2.2 ns at tt), which would have left less than 1 ns of non-overlap at ff_hot. The nfet is now 2 um long.
 
+### Overshoot and stack nodes
+
+The stress bench found phase_gen's inner nodes past the rails. Figures are from `signoff sim signoff/coiboot.toml stress --corner CORNER` (phase_gen's own lines of the stress log) and `signoff sim signoff/coiboot.toml phases --corner CORNER`, and the causes from copies of those decks with the inner nodes written out.
+
+- **Floating stack nodes.** An inner node of a series stack that is left floating at a rail is kicked past it when a neighbouring gate switches off. The clk pfet of the comparator clock gate sat at vdda over the cmp_en_b pfet, so each rising clk edge lifted the node between them (0.28 V of forward bias at ss_cold). The park gate's inner node was left at vdda as park rose (0.22 V), the top switch stack's under sample (0.18 V), and the nfet stacks of trk and hold went below ground in the same way. Each stack is now ordered so that every inner node is tied to its output or a rail at each of its edges, the power-up edge included. The park gate is a NOR, an inverter and a NAND, and the comparator clock gate is a pass pfet on cmp_en, which changes only while clk is high.
+- **Kit buffer overshoot.** The kit's buf_2 and buf_4 in coiboot drive nearly bare gates and over- and undershoot the rails by 0.15 to 0.2 V. A 5 x 5 um MIM (about 50 fF) on each of clk, sample, park and cmp_en slows their edges.
+- **Unloaded trk_b.** The sampler no longer uses trk_b, so the output inverter's own coupling lifted it 0.15 V over vdda. It carries a 3 x 3 um MIM.
+- **Slow delay nodes (open).** The four delay cells' long devices couple their gate swing into the delay node through their channel, which undershoots by about 0.1 V at ss_cold and 0.18 V at ff_hot (pair 1.06 to 1.09 vdda). Current-starved cells with minimum switching devices were not tried.
+
+phase_gen's worst junction went from 0.28 to 0.10 V at ss_cold (0.18 V at ff_hot) and its worst pair from 1.175 to 1.064 vdda at ss_cold. The least phase separation is 1.48 ns at ff_hot. Most of phase_gen's pairs (130 of 143 at ss_cold) stay 20 to 100 mV over vdda, the Miller bumps of plain inverters at these edges.
+
 ## Converter
 
 - **Top switch charge shifted every code.** The top switch leaves 2.4, 8.1 and 3.1 mV on the floating top plate when it opens (tt, ss_cold, ff_hot), which would have moved every code by up to 5.5 LSB. A second array with its bottom plates grounded and its own top switch now drives the comparator's other input, so both inputs carry the same charge, leakage and kickback load. dc8 then reads 0.70, 0.37 and 1.17 LSB worst error.
@@ -98,10 +109,40 @@ The pairs still over vdda are overshoots of 0.05 to 0.13 V beyond the rails on s
 
 To lower the logic overshoots left by attempt 2, the two series pfets of each window gate (win, win_b, gap) were swapped, so that the output node is no longer driven by the gate that switches first. In the sampler bench at ss_cold the worst pair rose from 1.08 to 1.12 vdda, because the inner stack nodes (winb_s, win_s) then take the coupling. It was not kept and was not run at the other corners or in the stress bench.
 
+#### Attempt 4: attempt 2 drawn
+
+Attempt 2 was drawn and the latch was set again on the extracted cell. MNong and MNinitg sit in the switched p-well, MPong and MPinitg in the vdda n-well. Two changes were needed on the extracted cell:
+
+- **Kick.** With the 8 x 8 um kick the extracted latch did not flip in the gap at ss_cold (gate 1.15 V over vin when hold rises). A 10 x 10 um kick met every corner, but at the crossing of ss, 1.6 V, -20 C with the MIM at its low corner the gate was still 0.41 V over vin when hold rose (`make crossings`). The kick is 11 x 11 um, which brings that crossing to 0.02 V and adds about 0.05 V to the worst junctions below.
+- **Bottom plate ground.** MNground now grounds the p-well through cbot, so MNbotgnd carries the p-well's charge too. At W 1 the gate reached 0.1 V 0.5 ns after drv_en rose at ff_hot. MNbotgnd is W 4, which gives the fingers 0.77 to 1.57 ns of margin.
+
+The faster fall of cbot brings two junctions past the bound. The p-well lags cbot by up to 0.34 V, and pgate, held at ctop only by the weak keeper, lags ctop by up to 0.42 V at ss_cold. We tried, on the extracted netlist with the device sizes edited, MNbotgnd at W 2, MPinit at W 1 and 0.42, MPpgup at W 2 and 3 and as a plain pfet, a kick of 8 x 8 um, and MNbotgnd grounding the p-well instead of cbot. None brought the worst junction under 0.25 V at every corner. A stronger keeper costs up to 3 % of boost, because the kick fights it longer at the start of the track. The figures below are from `signoff sim signoff/coiboot.toml sampler --corner CORNER` on the extracted cell, and from `signoff sim signoff/coiboot.toml stress --corner ss_cold` for the whole converter.
+
+| Corner | Boost low / high (vdda) | Boost change | Fingers off margin (ns) | Worst sampler pair (vdda) | Worst sampler junction (V) |
+|---|---|---|---|---|---|
+| tt | 0.914 / 0.890 | 0.026 | 0.88 | 1.18 (MPpgup, ctop to pgate) | 0.44 (pgate under the p-well) |
+| ss_cold | 0.925 / 0.901 | 0.026 | 1.45 | 1.19 (MPwin2, win below vssa) | 0.46 (pgate over ctop) |
+| ff_hot | 0.902 / 0.877 | 0.028 | 0.75 | 1.16 (MPpgup, ctop to pgate) | 0.48 (pgate under the p-well) |
+
+The table is for the cell as committed, with the 11 x 11 um kick, MPramp at L 1 um (Tracking settling) and the fingers narrowed as described under the boost below.
+
+In the stress bench at ss_cold the worst pair of the whole converter fell from 1.97 to 1.19 vdda (the window node win, 0.3 V below ground), and the worst junction rose from 0.28 to 0.46 V (pgate over ctop), 0.48 V at ff_hot (pgate under the p-well). The latch's overstress at trk falling is gone.
+
 ### On the extracted cell
 
 - **Latch too slow on the extracted cell.** With the 6 x 6 um kick, the sampler bench on the extracted cell at tt read 1.37 and 1.25 V of gate over vin when hold rises (0.0004 and -0.085 V on the schematic), because pgate and pgq carry 25 and 14 fF of wiring. A 10 x 10 um kick brings them to -0.002 and -0.049 V at tt, with the fingers off 0.006 ns after drv_en rises. A 13 x 13 um kick made that -0.225 ns and was not kept.
 - **Boost lower on the extracted cell (open).** The gate's 24 fF of wiring and the latch's load take the boosted gate-source voltage at vin 1.45 V to 0.881 vdda at tt, 0.896 at ss_cold and 0.863 at ff_hot, under the 0.9 budget, with the boot capacitor at its 600 um2 ceiling. The Ron ratio on the extracted cell is 1.036, 1.055 and 1.027 all the same.
+- **Boost against wiring to fixed nodes.** The boost falls with vin because the boosted node's capacitance to fixed nodes is charged by vin + Vb and the rest by Vb alone. From the two levels at ff_hot that capacitance is about 53 fF on the extracted cell, against the budget's Cb / 30 (about 37 fF at the low MIM corner). The largest part was the ctop n-well (112 um2 at 120 aF/um2 to the substrate, 13 fF), then the ctop spine beside the vdda spine (5 fF) and the fingers' gate overlap on the vin side. The ctop row is now compact (its n-well covers the devices only, 43 um2), its channel runs over the gap to the deep n-well, ctop enters the boot capacitor just above its own track, and the vdda spine keeps an empty slot from ctop. That took ctop to the substrate from 19.7 to 11.0 fF and ctop to vdda from 5.0 to 2.1 fF. The boost moved by less than 0.005 vdda, because attempt 4 added the same again in latch devices and wiring. At ff_hot with the MIM at its low corner, Cb is about 1.07 pF, and 0.9 vdda at vin 1.45 V needs at most about 125 fF of effective load, against about 175 fF now. The schematic alone gives 0.916 vdda there. We see no way to the budget without a larger boot capacitor or narrower fingers, and the fingers are held by the 0.3 ns time constant.
+
+#### Boost attempts
+
+The boost at vin 1.45 V (sampler_boost_high) was attempted three times, on the extracted cell where the layout existed. Figures are from `signoff sim signoff/coiboot.toml sampler --corner CORNER`.
+
+1. Boot plates grown to the 600 um2 ceiling (17.3 um each) and hvt pfets on the boot capacitor's top plate against leakage. On the schematic this gave 0.906 vdda at ff_hot, and the extracted cell then read 0.863.
+2. The compact ctop row, the short ctop entry and the empty slot beside vdda, together with attempt 4 of the overstress work. The fixed-node load fell by about 12 fF, and the latch's new devices took most of it back (ff_hot 0.868).
+3. Fingers 9 to 4 narrowed by 15 % (finger 9 from 20 to 17 um). The finger 9 time constant at ss_cold rose from 0.234 to 0.267 ns, under its 0.3 ns budget. The boost rose to 0.875 at ff_hot, 0.889 at tt and 0.900 at ss_cold. This was kept, since it also brings the boost at vin 0.05 V to 0.901 at ff_hot and its change over vin under 3 % at every corner.
+
+The boost at vin 1.45 V stays under 0.9 vdda at tt and ff_hot. The Ron ratio, which is what the boost is for, is 1.023 to 1.044 on the extracted cell (`signoff run signoff/sampler.toml`). The narrower fingers cost the time constant at the crossing of ss, 1.6 V and 110 C, 0.337 ns against 0.296 ns before (`make crossings`), outside the budget's ss_cold corner.
 
 ## Capacitor array, second cut
 
@@ -150,6 +191,36 @@ The crossings are `--corner ss_cold --at temp=110` and `--corner ff_hot --at vdd
 
 - `signoff sim signoff/coiboot.toml stress --corner ss_cold` reads top_vcm_closed_v 0.406 V (0.60 V with the first cut), but at 22.3 ns, when the top switch first closes after power-up and top starts from its operating point 0.40 V below vcm. The same deck with one more measure from 100 ns reads 0.279 V, at 1.16 us, the park after the first conversion.
 - No junction of either array is forward biased by more than 0.10 V, and the switch well's junctions by no more than 0.04 V.
+
+### Driver overshoot
+
+The stress bench found the drivers' inner nodes and the held plates past the rails. Causes were read from a copy of the ss_cold stress deck with every driver's inner nodes written out, and from a hand deck that steps bits 9, 8 and 7 at ss_cold. Figures are from `signoff sim signoff/coiboot.toml stress --corner CORNER` and `signoff sim signoff/coiboot.toml cdac --corner CORNER`.
+
+- **Floating stack nodes.** The three-pfet pull-up of the down node and the up and park stacks left inner nodes floating at a rail, and the rail-side device's gate charge kicked them past it when it turned off (down_stack1 0.21 V over vdda when drv_en fell with park_d still high). The gates are rebuilt without series stacks: the in and park pull-downs of up_b return to en_b, and down is pulled up through a park pfet fed from a local copy of en, then the in pfet, with the node between them clamped by park and en_b.
+- **Input edge on down.** Each rising in edge coupled into down, 0.2 V over vdda in the small drivers, whose only load on down was a 0.42 um pull-down. The in pfet is at minimum width and the pull-down at least 1 um.
+- **Held plates below ground.** When bit 9 is rejected, b9 falls faster than b8 rises, because the pull-up pfet has only about 1.5 V of drive at ss_cold, so top overshoots and every held plate dips by its own RC times top's slope (b7 to -0.215 V). Making both output devices stronger in proportion left the dip as it was (-0.229 V), so it is the array's coupling. The pull-up is now 40 nm a unit with a 1 um minimum, which balances the two edges and brings b7 to about -0.09 V.
+- **Long-channel current limiters (tried, not kept).** Limiting both edges gave b7 -0.098 V, but the small node beside each limiter showed 12 V spikes in the simulator at each en edge.
+
+The drivers' worst pair at ss_cold went from 1.135 to 1.109 vdda and their worst junction from 0.215 to 0.164 V. What is left over vdda are the dac lines from the kit buf_2 (-0.17 to +0.13 V), drv_en and park_d overshoot from phase_gen, and up_b where the pull-up is at its 1 um minimum. msb_trial_settle at ss_cold went from 11.0 to 12.2 ns.
+
+### Tracking settling
+
+When tracking starts, the fingers take the bottom plates from vref, where they were parked, to vin. The array's charge then flows into vcm through the closed top switch. After the step from 1.45 to 0.05 V at ss_cold, vcm falls by about 0.26 V and recovers through the 1 kohm source with one time constant, 35.6 ns with ten plates, read from top minus the vcm source at 150, 100, 50 and 1 ns before the sampling instant (a copy of the tracking deck with four more measures). The reference array samples the same vcm node, so the comparator sees the residue as common mode, but tracking_top reads top against the source.
+
+We made three attempts, each read with `signoff sim signoff/coiboot.toml tracking --corner ss_cold`:
+
+| Change | tracking_top at ss_cold (mV) |
+|---|---|
+| none (eleven plates, MPramp L 2 um) | 1.31 |
+| ten vcm plates | 1.02 |
+| MPramp L 1 um | 0.84 |
+| ten vcm plates and MPramp L 1 um | 0.642 |
+
+The last is kept. It reads 0.127 mV at tt and 0.025 mV at ff_hot. With the phase generator and drivers of the same change, the bench reads 0.630, 0.126 and 0.024 mV. park_bump (0.282 V) and stress_top_vcm (0.280 V) at ss_cold barely move, and stress_forward_bias goes from 0.4245 to 0.4319 V at the latch's pgate junction in the ctop well.
+
+- Ten 30 x 30 um plates give 16.08 pF at the low capacitance corner in a one-plate AC deck at ff, 110 C, so nine would fall under the 16 pF floor.
+- The 250 ns track is 7.0 time constants, and the residue is the bump's peak decayed by 6.0 of them. Meeting 0.37 mV needs 6.6, which at ss_cold means eight plates (about 0.34 mV by the measured decay, 12.9 pF at the low corner) or plates that arrive about 20 ns earlier than they do with MPramp at L 1 um.
+- Halving MPramp's length gained about 16 ns of settling. A further step has not been tried, because top then moves faster than the top switch (2.15 ns at ss_cold) follows, and stress_top_vcm and the forward bias on pgate grow.
 
 ### Costs
 
