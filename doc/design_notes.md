@@ -116,7 +116,19 @@ Attempt 2 was drawn and the latch was set again on the extracted cell. MNong and
 - **Kick.** With the 8 x 8 um kick the extracted latch did not flip in the gap at ss_cold (gate 1.15 V over vin when hold rises). A 10 x 10 um kick met every corner, but at the crossing of ss, 1.6 V, -20 C with the MIM at its low corner the gate was still 0.41 V over vin when hold rose (`make crossings`). The kick is 11 x 11 um, which brings that crossing to 0.02 V and adds about 0.05 V to the worst junctions below.
 - **Bottom plate ground.** MNground now grounds the p-well through cbot, so MNbotgnd carries the p-well's charge too. At W 1 the gate reached 0.1 V 0.5 ns after drv_en rose at ff_hot. MNbotgnd is W 4, which gives the fingers 0.77 to 1.57 ns of margin.
 
-The faster fall of cbot brings two junctions past the bound. The p-well lags cbot by up to 0.34 V, and pgate, held at ctop only by the weak keeper, lags ctop by up to 0.42 V at ss_cold. We tried, on the extracted netlist with the device sizes edited, MNbotgnd at W 2, MPinit at W 1 and 0.42, MPpgup at W 2 and 3 and as a plain pfet, a kick of 8 x 8 um, and MNbotgnd grounding the p-well instead of cbot. None brought the worst junction under 0.25 V at every corner. A stronger keeper costs up to 3 % of boost, because the kick fights it longer at the start of the track. The figures below are from `signoff sim signoff/coiboot.toml sampler --corner CORNER` on the extracted cell, and from `signoff sim signoff/coiboot.toml stress --corner ss_cold` for the whole converter.
+The faster fall of cbot brings two junctions past the bound. The p-well lags cbot by up to 0.34 V, and pgate, held at ctop only by the weak keeper, lags ctop by up to 0.42 V at ss_cold. Three kinds of change were tried against it, each with the device sizes edited in the extracted netlist of the sampler bench (10 x 10 um kick, MPramp at L 2 um) and read with the bench's own junction list:
+
+| Attempt | Worst sampler junction, ss_cold / tt / ff_hot (V) | Cost |
+|---|---|---|
+| as drawn, MNbotgnd W 4 | 0.42 / 0.33 / 0.28 | none |
+| slower cbot: MNbotgnd W 2, MPinit W 1 | 0.40 / 0.30 / 0.28 | fingers-off margin down to 0.37 ns at ff_hot |
+| p-well grounded instead of cbot, W 2 | 0.40 / 0.31 / 0.25 | fingers-off margin down to 0.22 ns at ff_hot |
+| stronger keeper: MPpgup W 2, MNbotgnd W 2 | 0.36 / 0.30 / 0.28 | boost 1.3 % lower |
+| stronger keeper: MPpgup W 3 | 0.36 / 0.30 / 0.31 | boost 3 % lower |
+| keeper as a plain pfet, MPinit W 4 or W 0.42 | 0.41 to 0.52 at ss_cold | none |
+| kick 8 x 8 um | | gap flip lost at ss_cold |
+
+None brought every junction under 0.25 V at every corner. The figures below are from `signoff sim signoff/coiboot.toml sampler --corner CORNER` on the extracted cell, and from `signoff sim signoff/coiboot.toml stress --corner CORNER` for the whole converter.
 
 | Corner | Boost low / high (vdda) | Boost change | Fingers off margin (ns) | Worst sampler pair (vdda) | Worst sampler junction (V) |
 |---|---|---|---|---|---|
