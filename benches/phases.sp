@@ -26,7 +26,6 @@ xdut clk sample park cmp_en trk_e trk trk_b hold drv_en park_d cmp_clk vdda vssa
 * NEXT STAGES
 xltrke trk_e vssa sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xltrk trk vssa sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xltrkb trk_b vssa sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xlhold hold vssa sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xldrv drv_en vssa sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 xlpark park_d vssa sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
