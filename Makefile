@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := sampler cdac cdac_driver comparator phase_gen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic clean setup test ramp signoff generate crossings sfdr-reltol layout layout-png
+.PHONY: all netlists logic clean setup test ramp signoff generate crossings sfdr-reltol layout layout-png model-records plots flow
 
 all: netlists logic layout
 
@@ -35,6 +35,10 @@ logic: build/rtl/coiboot_sar.vvp
 build/rtl/coiboot_sar.vvp: rtl/coiboot_sar.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# SAR LOGIC THROUGH THE OPENROAD FLOW
+flow:
+	tclsh flow/flow.tcl build/flow
 
 # SET-UP, TESTS AND THE MAIN JOB
 setup:
@@ -70,3 +74,22 @@ sfdr-reltol: setup all
 # The drawn sampler as a small PNG for the docs.
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py
+
+# MODEL RECORDS
+# The model fitted at tt, then a long spectrum and a ramp histogram from it,
+# nominal and with seed 7's mismatch and offset.
+model-records: setup all
+	signoff sim signoff/coiboot.toml model --corner tt --out build/model/fit
+	tclsh model/long.tcl build/model/fit/spec/model/tt/params.txt build/model/nominal 0 > build/model/nominal.txt
+	cat build/model/nominal.txt
+	tclsh model/long.tcl build/model/fit/spec/model/tt/params.txt build/model/seed7 7 > build/model/seed7.txt
+	cat build/model/seed7.txt
+
+# DATASHEET PLOTS
+# Ron and the sampled spectrum from runs of their own at every corner; the
+# model's curves from make model-records.
+plots: setup all
+	signoff sim signoff/coiboot.toml ron --out build/plots/ron
+	signoff sim signoff/coiboot.toml ron --schematic --out build/plots/ron_schematic
+	signoff sim signoff/coiboot.toml sfdr --out build/plots/sfdr
+	tclsh tools/plots.tcl

@@ -122,6 +122,16 @@ else
 end
 echo "vgs_lo = $&vgs_lo"
 echo "vgs_hi = $&vgs_hi"
+
+* LEVELS FOR THE DATASHEET
+set ron_plot = $curplot
+setplot new
+let vin_v = 0.05 + 0.1 * vector(15)
+let ron_ohm = {$ron_plot}.ron
+setscale vin_v
+set wr_singlescale
+set wr_vecnames
+wrdata ron_levels.txt ron_ohm
 .endc
 
 .end

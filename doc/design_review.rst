@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - A model seeded with capacitor mismatch alone reports a better SNDR than silicon, because offset clips the end codes at -0.1 dBFS.
      - not serious
      - The model measures at -1 dBFS, and its seeds draw both unit-capacitor mismatch and comparator offset.
-     - Not built yet (pending row model).
+     - ``model`` rows model_sndr and model_agreement, all corners. Met: 58.69 dB at ff_hot, worst of the nominal case and ten seeds, each drawing unit-capacitor mismatch from 200 kit MIMs and an offset from 40 kit comparators. The worst seed is 0.45 dB below the nominal case at ff_hot.
    * - R8
      - 64 samples at 1 MS/s are 64 us of transient, 6 to 40 minutes a corner.
      - not serious

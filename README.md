@@ -18,9 +18,9 @@ coiboot is a 10-bit, 1 MS/s successive-approximation ADC hard IP on SKY130 for o
 
 ## Results
 
-The sampler is drawn in Magic and every converter bench simulates its extracted netlist. The other blocks are simulated as schematics, and the logic runs in Icarus through d_cosim. `signoff run signoff/sampler.toml` gives SIGNOFF PASS (DRC, LVS in netgen, extraction, and the Ron ratio on the extracted sampler at all three corners). `signoff run signoff/coiboot.toml` is SIGNOFF OPEN: every row that is not met, and every part not built yet, is listed in `signoff/pending`.
+The sampler is drawn in Magic and every converter bench simulates its extracted netlist. The other blocks are simulated as schematics, and the logic runs in Icarus through d_cosim. A real-number model, fitted from block simulations at each corner, gives the converter's SNDR. The datasheet is `doc/datasheet.md`. `signoff run signoff/sampler.toml` gives SIGNOFF PASS (DRC, LVS in netgen, extraction, and the Ron ratio on the extracted sampler at all three corners). `signoff run signoff/coiboot.toml` is SIGNOFF OPEN: every row that is not met, and every part not built yet, is listed in `signoff/pending`.
 
-Figures are the worst over the corners that each row names (tt 1.8 V 27 C, ss_cold 1.6 V -20 C, ff_hot 1.98 V 110 C). They come from `signoff sim signoff/coiboot.toml BENCH --corner CORNER`, one run for each bench and corner on this tree (24 December 2026), and ron_ratio from `signoff run signoff/sampler.toml`. "extracted" means the sampler extracted from its layout with the other blocks on the schematic.
+Figures are the worst over the corners that each row names (tt 1.8 V 27 C, ss_cold 1.6 V -20 C, ff_hot 1.98 V 110 C). They come from `signoff sim signoff/coiboot.toml BENCH --corner CORNER`, one run for each bench and corner: ron, sfdr, power, model, logic and flow on this tree (25 December 2026), the others on the same circuits the day before. "extracted" means the sampler extracted from its layout with the other blocks on the schematic.
 
 | row | figure | limit | worst corner | from | status |
 |---|---|---|---|---|---|
@@ -32,8 +32,13 @@ Figures are the worst over the corners that each row names (tt 1.8 V 27 C, ss_co
 | cmp_resolve, 40 seeds | 7.34 ns | at most 20 ns | ss_cold | schematic | met |
 | cmp_noise, .noise estimate | 0.306 mV rms | at most 0.6 mV | ff_hot | schematic | met |
 | power | 29.2 uW | at most 250 uW | tt | extracted | met |
-| model_sndr, model_agreement | not built | 55 dB, 1 LSB | | model | open |
-| logic_bench, logic_reset, flow | not built | 0 failures, 0 slack | | logic | open |
+| model_sndr, -1 dBFS near Nyquist, worst of nominal and 10 seeds | 58.69 dB (59.44 at tt, 59.77 at ss_cold) | at least 55 dB (58 stretch) | ff_hot | model | met, stretch met |
+| model_agreement, eight DC inputs | 1 LSB | at most 1 LSB | every corner | model | met |
+| logic_bench | 0 failures in 3092 conversions | 0 | once | logic | met |
+| logic_reset | 0 unknown outputs | 0 | once | logic | met |
+| flow_violations | 0 | 0 | once | flow | met |
+| flow setup and hold slack, slow | 1.111 ns and 1.114 ns | at least 0 | ss 1.40 V 100 C | flow | met |
+| flow setup and hold slack, fast | 4.032 ns and 0.291 ns | at least 0 | ff 1.95 V -40 C | flow | met |
 
 The project's own rows, from the budgets of the architecture:
 
@@ -60,15 +65,15 @@ The project's own rows, from the budgets of the architecture:
 | cmp_offset_systematic, no mismatch, loaded as in the converter | 0.064 mV | within 0.73 mV | ff_hot | met |
 | cmp_offset_sigma, untrimmed, 40 seeds | 3.06 mV | at most 5 mV | ss_cold | met |
 
-"Out of reach" marks a row that analysis and three recorded attempts in `doc/design_notes.md` show cannot be met within the architecture. Both planted faults of this stage are caught: a boot capacitor typed ten times too small in schematic and layout (ron_ratio past 1.3) and a b9 finger wired to the b8 plate in the layout (LVS). The open rows and their causes are in `signoff/pending`, the failures met on the way and the attempts on the open rows in `doc/design_notes.md`, and the design review with the run that covers each case in `doc/design_review.rst`. Outside CI, `doc/crossings.md` holds each block's shortest bench at the crossings of the ranges, and `doc/sfdr_reltol.md` the sfdr figure at reltol 1e-5 on an earlier state of the design (73.09 dB against 72.94 dB at tt).
+"Out of reach" marks a row that analysis and three recorded attempts in `doc/design_notes.md` show cannot be met within the architecture. The four planted faults are caught: a boot capacitor typed ten times too small in schematic and layout (ron_ratio past 1.3), a b9 finger wired to the b8 plate in the layout (LVS), eight units left off the b8 plate of the cdac (model SNDR 39.78 dB at tt on the refitted model) and the MSB trial typed one place too far in the logic (84837 logic bench failures). The open rows and their causes are in `signoff/pending`, the failures met on the way and the attempts on the open rows in `doc/design_notes.md`, and the design review with the run that covers each case in `doc/design_review.rst`. Outside CI, `doc/crossings.md` holds each block's shortest bench at the crossings of the ranges, and `doc/sfdr_reltol.md` the sfdr figure at reltol 1e-5 on an earlier state of the design (73.09 dB against 72.94 dB at tt).
 
-The whole `signoff run signoff/coiboot.toml` took 37 minutes of wall time on 8 cores in the previous change's run, with other runs beside it. The ramp, with a 5 ns TMAX, is the longest bench and sets that time.
+CI_TIME
 
 ![the drawn sampler](doc/sampler_layout.png)
 
 ## Using it
 
-The project needs the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim and its Icarus library, Icarus Verilog, xschem, Magic, netgen and the SKY130 kit under `$PDK_ROOT`, which this machine's image provides, and tcllib from Debian, which `tools/setup.sh` installs.
+The project needs the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim and its Icarus library, Icarus Verilog, xschem, Magic, netgen, the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) and the SKY130 kit under `$PDK_ROOT`, which this machine's image provides, and tcllib and gnuplot from Debian, which `tools/setup.sh` installs.
 
 On a fresh machine:
 
@@ -81,11 +86,14 @@ make test     # the measurement scripts' tcltest cases
 |---|---|
 | `make all` | xschem netlists of the five leaf cells, the sampler's layout from Magic, and the logic compiled for d_cosim |
 | `make ramp` | the main job: 32 conversions of a 0.02 to 1.48 V ramp at tt |
-| `make test` | tcltest cases of the Tcl measurements and of the decks' own measures on passive circuits |
+| `make test` | tcltest cases of the Tcl measurements, of the decks' own measures on passive circuits, of the model and its fit, and of the logic and flow report readers |
 | `make signoff` | `signoff run` on both configurations, about 40 minutes on 8 cores |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, into `doc/crossings.md` |
 | `make sfdr-reltol` | the sfdr bench at reltol 1e-4 and 1e-5, into `doc/sfdr_reltol.md` |
 | `make layout-png` | `doc/sampler_layout.png` from the built layout, with KLayout's Python module |
+| `make model-records` | the model fitted at tt, then a 16384-code spectrum and a 65536-conversion ramp histogram, nominal and with seed 7, into `build/model` |
+| `make plots` | Ron and sfdr runs at every corner into `build/plots`, then the datasheet's PNGs from them and from `make model-records` |
+| `make flow` | the OpenROAD flow of coiboot_sar into `build/flow` |
 | `make generate` | rewrites the cdac schematic and the sfdr stand-in's code table from their scripts |
 | `bash .ci/run` | what CI runs: set-up, build, `signoff run` on every configuration, pending, tests |
 
@@ -97,10 +105,12 @@ make test     # the measurement scripts' tcltest cases
 | `layout/` | `sampler.tcl`, the Magic script that draws the sampler |
 | `spice/` | `coiboot_analog` and `coiboot`, hand-written |
 | `rtl/` | `coiboot_sar`, the SAR logic |
+| `model/` | coiboot_model, its fit and its decks, the long records, the logic bench and the reset test |
+| `flow/` | the OpenROAD flow script, its configuration and constraints |
 | `benches/` | one ngspice deck a bench, the Tcl measurements they call, and the configurations of the records kept outside CI |
 | `signoff/` | the converter's and the sampler's configurations, the copies of the locked limits, `pending` |
-| `doc/` | review table, design notes, crossings and reltol records, the layout picture |
+| `doc/` | datasheet and its plots, review table, design notes, crossings and reltol records |
 | `tests/` | tcltest files, `cases/` written here, `faults/` the planted faults |
-| `tools/` | set-up, the record scripts, the layout picture script and the sfdr stand-in's code table script |
+| `tools/` | set-up, the record scripts, the plot and layout picture scripts and the sfdr stand-in's code table script |
 
 The cdac schematic is typed out by `xschem/cdac_gen.tcl` and the sfdr stand-in's code table `benches/lib/sfdr_codes.spice` by `tools/sfdr_codes.tcl`, and each says so. Every other schematic, deck, SPICE level and script is hand-written and edited as it stands.

@@ -306,6 +306,81 @@ From the bottom up, the rows are the fingers and the boost, return and discharge
 - The inner edge of the n-well ring lies 1.03 um inside the deep n-well. The p-well that the level above models as the diode to the deep n-well is the rectangle inside that edge.
 - A label placed on a via is moved to the via layer by Magic, and that layer is no label layer in the GDS. Labels sit on the spines 0.4 um past their last via.
 
+## Real-number model
+
+coiboot_model wraps the unchanged coiboot_sar in a real-valued converter. The sampler holds vin at the instant the top switch opens, aperture_ns after the rising edge that drops sample, less its tracking lag tau(vin) times the input's slope, plus a kT/C draw. Each trial sets the top plate to the sum over the plates of weight times (plate level minus the sample), plus the top switch's pedestal and drift, against the reference array's own pedestal. The comparator adds its offset and a fresh Gaussian noise draw each decision, and its decision time grows as the log of one over the overdrive. A decision not made by the next rising edge leaves cmp as it was. A seed above 0 draws every plate's weight from the unit sigma (scaled by one over the root of its unit count) and one offset from the 40-seed sigma.
+
+The bench `model` fits these from the blocks at the corner that signoff gives, all in its own run folder:
+
+| parameter | deck | how |
+|---|---|---|
+| w9 to w0, wd, pedestals, drift, array capacitance | `model/array_fit.sp` | cdac with the converter's reference array, vcm plates and comparator; each plate stepped by 0.5 V with the top floating, the step on top over the plate's step |
+| tau0, tau1, tau2 | `model/tracking_fit.sp` | sampler, cdac, drivers and phase_gen with sample held high and a 468.75 kHz full-scale tone; the plates' lag behind the source fitted to tau(vin) dvin/dt by least squares over one period |
+| cmp_offset, resolve_ns, latch_tau_ns | `benches/cmp_speed_deck.sp` | the cmp_speed search with no mismatch at 0.7 mV and 7 mV of overdrive; the time constant is their difference over ln 10 |
+| cmp_noise | `benches/cmp_noise.sp` | the .noise estimate, so it is an estimate and says so |
+| unit_sigma, offset_sigma | `model/mismatch_fit.sp` | kit mismatch on: 200 unit MIMs read by an AC current, and 40 comparators on a 2 mV staircase about vcm (the bin's 2 mV squared over 12 is taken off the variance) |
+| aperture_ns, and the codes to agree with | `benches/dc8.sp` | the eight DC inputs on the transistors, the extracted sampler included |
+
+The fit at each corner (`signoff sim signoff/coiboot.toml model`, this tree) gives:
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| w9 | 0.4793 | 0.4815 | 0.4766 |
+| w0 | 0.000939 | 0.000943 | 0.000935 |
+| array with top parasitic (pF) | 6.23 | 7.61 | 4.99 |
+| pedestal, both arrays (mV) | -9.27 | -5.64 | -14.17 |
+| tau0 (ns) | 0.475 | 0.606 | 0.389 |
+| tau1 (ps/V), tau2 (ps/V2) | -4.6, -2.1 | -24.5, 13.9 | 8.4, -8.8 |
+| unit sigma (%) | 0.293 | 0.277 | 0.311 |
+| offset, no mismatch (mV) | 0.040 | 0.041 | 0.064 |
+| offset sigma, 40 comparators (mV) | 3.76 | 3.50 | 3.91 |
+| noise, .noise estimate (mV rms) | 0.231 | 0.189 | 0.306 |
+| decision time at 0.7 mV (ns) | 3.99 | 6.94 | 2.58 |
+| regeneration time constant (ns) | 0.074 | 0.102 | 0.009 |
+| sampling instant after the edge (ns) | 1.75 | 2.76 | 1.75 |
+| SNDR, nominal (dB) | 59.93 | 59.77 | 59.14 |
+| SNDR, worst of 10 seeds (dB) | 59.44 (seed 7) | 59.91 (seed 10) | 58.69 (seed 7) |
+
+The weights sum to 0.959 at tt, so the top plate's parasitic takes 4.1 % of every step. The drift between the two arrays is under 1 uV over a conversion at every corner. At ff_hot the decision time moves by only 21 ps between 0.7 and 7 mV of overdrive, so the fitted time constant is small, and every decision of a near-Nyquist record is made well inside its half cycle at every corner.
+
+### Against the SNDR budget
+
+The budget in the architecture adds quantization 0.42 mV, comparator noise 0.25 mV, capacitor mismatch 0.07 mV, distortion 0.12 mV and kT/C 0.03 mV to 0.51 mV, about 59 dB. The model departs from it in these ways:
+
+- Quantization is the real staircase of a 1024-code record, so the ideal model gives 60.82 dB at -1 dBFS, not the 60.96 dB of the formula.
+- Noise is the fitted .noise estimate (0.19 to 0.31 mV over the corners), a transient-free number because ngspice's devices are silent in transient.
+- Distortion comes from the tracking lag alone. The sampler's own charge injection and the boosted gate's residual vin dependence are not in the model, because the fingers open after the top switch and their charge does not reach the top plate. The sfdr bench on the transistors (70.7 dB at ss_cold) is the figure for them, and its harmonics sit at about 0.15 mV, above the 0.12 mV of the budget.
+- The pedestal is the same on both arrays and cancels, and the drift with the arrays at the same level is below a microvolt. The top switch's leakage at the ends of the top plate's range is judged by its own row (top_switch_leak), not by the model.
+- The comparator's offset moves every code alike and costs no SNDR at -1 dBFS until it clips, which is why the record is at -1 dBFS.
+
+### Long records
+
+`make model-records` fits the model at tt and runs two records from its parameters with `model/long.tcl`: a 16384-code sine at -1 dBFS and 7663 cycles (the 1024-code record's relative frequency), and a 65536-conversion ramp from -0.01 to 1.51 V, 64 conversions a code, whose histogram gives DNL and INL over every code with the end codes left out. Results of the run of 25 December 2026 on this tree:
+
+| record | SNDR (dB) | SFDR (dB) | DNL max (LSB) | INL max (LSB) | missing codes |
+|---|---|---|---|---|---|
+| nominal | 59.65 | 84.40 | 0.161 | 0.185 | 0 |
+| seed 7 (worst of the ten at tt) | 59.66 | 81.48 | 0.314 | 0.211 | 0 |
+
+Both records are above the 55 dB of the model's SNDR row and neither misses a code. The nominal DNL is what the comparator's 0.23 mV of noise leaves on a record of 64 conversions a code.
+
+### Failures met
+
+- **Icarus and strings.** Icarus 12 stops with "%cmp/u operand width mismatch" when a `case` switches on a `string`, both in the bench's mode and in the parameter reader. Both compare in turn with `==`.
+- **A held level kept its step's slope.** The lag term used the slope of the last change of vin, so for the eight DC levels the step at the start of the record (0.05 V in 1 ns) stayed on as 0.05 V/ns and put the first code 16 LSB low (18 against 33 on the transistors). A vin that has not moved for 5 ns is now taken as still.
+- **The drift scaled twice.** The array deck prints the drift in V/ns and the fit multiplied it by 1e-9 again. The drift is below a microvolt over a conversion at every corner, so no figure moved.
+- **Paths in d_cosim.** ngspice lowers the case of a model's string arguments, so the logic's image is linked into the run folder and named relative to it.
+
+## SAR logic
+
+`model/logic_bench.sv` runs coiboot_sar inside the ideal model and checks every code against the decisions that the model's comparator actually made, so it checks the logic and not the analog. It drives a 2048-conversion ramp and a 1024-conversion sine, and checks one valid per 16 cycles, the sample, park and cmp_en phases against the timing table, en dropped mid-conversion and rst_n asserted mid-conversion. `model/reset_test.sv` holds rst_n low with every input unknown and then known, and counts each output bit that is X or Z. Both run from `benches/logic.tcl` (bench `logic`): 3092 conversions, 0 failures and 0 unknown bits (`signoff sim signoff/coiboot.toml logic`). The planted fault fault_logic types the MSB trial one place too far (10'b01_0000_0000), and the bench counts 84837 failures on it.
+
+## Flow
+
+`flow/flow.tcl` runs the stock OpenROAD flow on sky130_fd_sc_hd for coiboot_sar with a 62.5 ns clock, 5 % early and late derates and two corners: slow is ss at 1.40 V and 100 C, fast is ff at 1.95 V and -40 C. No Liberty file reaches 1.6 V at 110 C or 1.98 V; the comment in `flow/config.mk` gives the reasoning, and timing the same netlist with the other ss and ff files gave more slack. Every port sees a buf_2 with 10 fF of load. en and rst_n are due 12.5 ns after the rising edge (rst_n asserts at any time but is released in step with clk), cmp 25 ns after the falling edge (20 ns of decision plus phase_gen, the SR latch and the buffer), and the outputs 5 ns after the rising edge so that the MSB trial keeps its 24 ns to settle. The worst setup path is the park register to its output at the slow corner, and repair put two delay gates on rst_n for its removal check.
+
+The stock final report keeps only the worst slack over both corners, so a post-report hook writes each corner's worst setup and hold path, and the bench checks the least of them against the stock metric before it prints. A missing section fails. With `signoff sim signoff/coiboot.toml flow` the flow gives no routing or antenna violation, setup slack 1.111 ns and hold slack 1.114 ns at slow, 4.032 ns and 0.291 ns at fast.
+
 ## Benches and measurements
 
 - **A negative phase separation read as a positive one.** The phases bench gathered each pair of separations with `compose ... values`, which reads "2.4 -0.5" as the expression 2.4 - 0.5. A hold edge that came 0.5 ns before its trk edge was reported as 1.9 ns. The known-answer case with that swapped edge showed it. The vectors are now filled one element at a time.
