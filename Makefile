@@ -48,8 +48,8 @@ test: setup
 	tclsh tests/all.tcl
 
 ramp: setup all
-	signoff sim signoff/coiboot.toml ramp --corner tt
-	@cat build/signoff/coiboot.sim.ramp/spec/ramp/tt/post.log
+	signoff sim signoff/coiboot.toml ramp --corner tt --out build/ramp
+	@cat build/ramp/spec/ramp/tt/command.log
 
 signoff: setup all
 	signoff run signoff/sampler.toml

@@ -9,6 +9,8 @@ coiboot slow ramp
 * INPUT
 * 0.02 to 1.4777 V over 32 conversions, from 50 ohm. The step of 30.62 LSB
 * a conversion moves the input across the whole of an LSB within a few codes.
+* benches/ramp.tcl runs this deck as four segments of 8.5 us, each from
+* reset, with the source, the stop time and the record set for its part.
 vvin vin_source 0 pwl(0 0.02 32.5u 1.4777)
 rvin vin_source vin 50
 

@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - Tracking in s = 0 to 4 and sampling at the start of s = 5 left about 20 ns for the largest trial and no cycle to park.
      - serious
      - Track in s = 0 to 3, sample entering s = 4 with the MSB trial set, compare bits 9 to 0 in the low halves of s = 5 to 14, park and output in s = 15.
-     - ``ramp`` (convert_typical, 0.749 LSB at tt), ``dc8`` (convert_corners, dc_accuracy) and ``cdac`` row msb_trial_settle (11.0 ns at ss_cold).
+     - ``ramp`` (convert_typical, 0.700 LSB at tt), ``dc8`` (convert_corners, dc_accuracy) and ``cdac`` row msb_trial_settle (11.0 ns at ss_cold).
    * - R5
      - Sizing the boot capacitor from the follower part Cp alone lets the ground part Cg pull the gate-source voltage down as vin rises, which raises the Ron ratio at the top of the range.
      - serious

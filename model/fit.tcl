@@ -35,15 +35,7 @@ proc fit::template {name values header} {
 }
 
 proc fit::bench_deck {path} {
-    set lines [split [slurp $path] \n]
-    set includes [list \
-        ".include $::env(SIGNOFF_HEADER)" \
-        ".include $::env(SIGNOFF_NETLIST)" \
-        ".include [stdcell_netlist]"]
-    set body [join [lrange $lines 1 end] \n]
-    set body [regsub -all -line {^\.include (spice|benches)/} $body ".include $::root/\\1/"]
-    set body [string map [list {$ROOT} $::root] $body]
-    return [join [list [lindex $lines 0] "" {*}$includes $body] \n]
+    return [spicerun::bench_deck $path $::root]
 }
 
 proc fit::simulate {name deck} {
@@ -255,16 +247,23 @@ proc fit::noise {} {
 }
 
 # The eight DC inputs on the transistors, with the converter's clock: rising
-# edges 20.25 ns + k 62.5 ns.
+# edges 20.25 ns + k 62.5 ns. The run is the bench's longest, so it starts
+# first and runs beside the block fits.
 # ngspice lowers the case of a model's arguments, so the logic is linked
 # into the run folder and named relative to it.
-proc fit::transistor_levels {} {
+proc fit::start_levels {} {
     set logic [file join $::env(SIGNOFF_DIR) coiboot_sar.vvp]
     file delete $logic
     file link -symbolic $logic [file join $::root build rtl coiboot_sar.vvp]
     set deck [bench_deck [file join $::root benches dc8.sp]]
     set deck [string map [list $::root/build/rtl/coiboot_sar.vvp coiboot_sar.vvp] $deck]
-    simulate dc8 $deck
+    set path [file join $::env(SIGNOFF_DIR) dc8.sp]
+    write $path $deck
+    return [spicerun::start $path [file join $::env(SIGNOFF_DIR) dc8.log]]
+}
+
+proc fit::finish_levels {channel} {
+    spicerun::finish $channel [file join $::env(SIGNOFF_DIR) dc8.sp] [file join $::env(SIGNOFF_DIR) dc8.log]
     set wave [waveform::read [file join $::env(SIGNOFF_DIR) dc8.txt]]
     set results {}
     foreach result [conversions::measure $wave $::env(SIGNOFF_VREF) $::env(SIGNOFF_VDD)] {
@@ -316,9 +315,34 @@ proc fit::parameters {values} {
     return [join $lines \n]\n
 }
 
-# The blocks at this corner, into params.txt; returns the transistor
-# conversions of the eight inputs.
+# The blocks and the eight inputs on the transistors at this corner, into
+# params.txt; returns the transistor conversions.
 proc fit::characterise {} {
+    set levels [start_levels]
+    if {[catch {blocks} values options]} {
+        catch {exec kill [pid $levels]}
+        catch {close $levels}
+        return -options $options $values
+    }
+    set results [finish_levels $levels]
+    dict set values aperture_ns [aperture $results]
+    write [file join $::env(SIGNOFF_DIR) params.txt] [parameters $values]
+
+    foreach name {w9 w8 w0 wd top_pedestal ref_pedestal tau0 tau1 tau2 unit_sigma} {
+        puts [format "%s = %.6g" $name [dict get $values $name]]
+    }
+    puts [format "array_pf = %.4f" [expr {[dict get $values array_cap] * 1e12}]]
+    puts [format "cmp_offset_mv = %.4f" [expr {[dict get $values cmp_offset] * 1e3}]]
+    puts [format "offset_sigma_mv = %.4f" [expr {[dict get $values offset_sigma] * 1e3}]]
+    puts [format "cmp_noise_mv = %.4f" [expr {[dict get $values cmp_noise] * 1e3}]]
+    puts [format "latch_tau_ns = %.4f" [dict get $values latch_tau_ns]]
+    puts [format "aperture_ns = %.4f" [dict get $values aperture_ns]]
+    puts "transistor_conversions = [llength $results]"
+    return $results
+}
+
+# BLOCK FITS
+proc fit::blocks {} {
     set dir $::env(SIGNOFF_DIR)
     set values [dict create temperature [expr {$::env(SIGNOFF_TEMP) + 273.15}]]
 
@@ -342,22 +366,7 @@ proc fit::characterise {} {
     dict set values cmp_noise [noise]
     set values [dict merge $values [mismatch]]
 
-    # TRANSISTOR CONVERSIONS
-    set results [transistor_levels]
-    dict set values aperture_ns [aperture $results]
-    write [file join $dir params.txt] [parameters $values]
-
-    foreach name {w9 w8 w0 wd top_pedestal ref_pedestal tau0 tau1 tau2 unit_sigma} {
-        puts [format "%s = %.6g" $name [dict get $values $name]]
-    }
-    puts [format "array_pf = %.4f" [expr {[dict get $values array_cap] * 1e12}]]
-    puts [format "cmp_offset_mv = %.4f" [expr {[dict get $values cmp_offset] * 1e3}]]
-    puts [format "offset_sigma_mv = %.4f" [expr {[dict get $values offset_sigma] * 1e3}]]
-    puts [format "cmp_noise_mv = %.4f" [expr {[dict get $values cmp_noise] * 1e3}]]
-    puts [format "latch_tau_ns = %.4f" [dict get $values latch_tau_ns]]
-    puts [format "aperture_ns = %.4f" [dict get $values aperture_ns]]
-    puts "transistor_conversions = [llength $results]"
-    return $results
+    return $values
 }
 
 # The model on params.txt: its codes for the transistors' inputs, and the

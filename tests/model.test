@@ -6,6 +6,7 @@ set ::argv0 tests/model.test
 source [file join $root model fit.tcl]
 
 set work [makeDirectory model_work]
+set saved_env [array get ::env SIGNOFF_*]
 set ::env(SIGNOFF_DIR) $work
 set ::env(SIGNOFF_VREF) 1.5
 set ::env(SIGNOFF_VCM) 0.8
@@ -72,4 +73,8 @@ test model-missing-params {a missing parameter file fails} -body {
 } -returnCodes error -match glob -result {*cannot open*}
 
 removeDirectory model_work
+foreach name {SIGNOFF_DIR SIGNOFF_VREF SIGNOFF_VCM} {
+    unset ::env($name)
+}
+array set ::env $saved_env
 cleanupTests

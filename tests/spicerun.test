@@ -32,4 +32,34 @@ test spicerun-1.6 {a garbled figure fails} -body {
     spicerun::figure "gain = 2.2x5\n" gain
 } -returnCodes error -result {ngspice printed a garbled gain: 2.2x5}
 
+# RUNS
+set work [makeDirectory spicerun_work]
+
+proc deck {name body} {
+    set path [file join $::work $name.sp]
+    set channel [open $path w]
+    puts $channel "spicerun test deck\n$body\n.end"
+    close $channel
+    return $path
+}
+
+test spicerun-2.1 {a divider run in the background prints its known answer} -body {
+    set path [deck divider "v1 in 0 3\nr1 in out 2k\nr2 out 0 1k\n.control\nop\necho \"out = \$&v(out)\"\n.endc"]
+    set log [file join $work divider.log]
+    set channel [spicerun::start $path $log]
+    spicerun::figure [spicerun::finish $channel $path $log] out
+} -result 1
+
+test spicerun-2.2 {a measure of a missing node fails after a background run} -body {
+    set path [deck broken "v1 in 0 1\nr1 in 0 1k\n.control\ntran 1n 10n\nmeas tran level find v(nowhere) at=5n\n.endc"]
+    set log [file join $work broken.log]
+    spicerun::finish [spicerun::start $path $log] $path $log
+} -returnCodes error -match glob -result {ngspice: *}
+
+test spicerun-2.3 {a missing deck fails} -body {
+    spicerun::run [file join $work none.sp] [file join $work none.log]
+} -returnCodes error -match glob -result {ngspice*}
+
+removeDirectory spicerun_work
+
 cleanupTests

@@ -2,13 +2,31 @@ namespace eval spicerun {}
 
 # Runs one deck in its own folder, one thread, and fails on any ngspice error.
 proc spicerun::run {deck log} {
+    return [finish [start $deck $log] $deck $log]
+}
+
+# A run in the background: start returns a channel that finish closes, which
+# waits for ngspice and reads its log.
+proc spicerun::start {deck log} {
+    # Runs of one folder share .spiceinit, so it is replaced whole, never
+    # rewritten in place under a run that is starting.
     set folder [file dirname [file normalize $deck]]
-    set init [open [file join $folder .spiceinit] w]
+    set staged [file join $folder .spiceinit.[pid].[clock microseconds]]
+    set init [open $staged w]
     puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
     close $init
+    file rename -force $staged [file join $folder .spiceinit]
+    return [open "|sh -c {cd '$folder' && exec ngspice -b '[file normalize $deck]' > '[file normalize $log]' 2>&1 < /dev/null}" r]
+}
+
+proc spicerun::finish {channel deck log} {
     set status [catch {
-        exec sh -c "cd '$folder' && exec ngspice -b '[file normalize $deck]' > '[file normalize $log]' 2>&1 < /dev/null"
+        read $channel
+        close $channel
     } message]
+    if {![file exists $log]} {
+        error "ngspice wrote no log for $deck: $message"
+    }
     set channel [open $log r]
     set text [read $channel]
     close $channel
@@ -47,3 +65,22 @@ proc spicerun::figure {text name} {
     }
     return $found
 }
+
+# A plain deck of benches/ as a command bench runs it: the corner's header,
+# the netlist and the kit's cells after its title line, and the project's own
+# includes and $ROOT made absolute.
+proc spicerun::bench_deck {path root} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set includes [list \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        ".include [file join $kit sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"]
+    set body [join [lrange $lines 1 end] \n]
+    set body [regsub -all -line {^\.include (spice|benches)/} $body ".include $root/\\1/"]
+    set body [string map [list {$ROOT} $root] $body]
+    return [join [list [lindex $lines 0] "" {*}$includes $body] \n]
+}
+

@@ -20,7 +20,7 @@ coiboot is a 10-bit, 1 MS/s successive-approximation ADC hard IP on SKY130 for o
 
 The sampler is drawn in Magic and every converter bench simulates its extracted netlist. The other blocks are simulated as schematics, and the logic runs in Icarus through d_cosim. A real-number model, fitted from block simulations at each corner, gives the converter's SNDR. The datasheet is `doc/datasheet.md`. `signoff run signoff/sampler.toml` gives SIGNOFF PASS (DRC, LVS in netgen, extraction, and the Ron ratio on the extracted sampler at all three corners). `signoff run signoff/coiboot.toml` is SIGNOFF OPEN: every row that is not met, and every part not built yet, is listed in `signoff/pending`.
 
-Figures are the worst over the corners that each row names (tt 1.8 V 27 C, ss_cold 1.6 V -20 C, ff_hot 1.98 V 110 C). They come from `signoff sim signoff/coiboot.toml BENCH --corner CORNER`, one run for each bench and corner: ron, sfdr, power, model, logic and flow on this tree (25 December 2026), the others on the same circuits the day before. "extracted" means the sampler extracted from its layout with the other blocks on the schematic.
+Figures are the worst over the corners that each row names (tt 1.8 V 27 C, ss_cold 1.6 V -20 C, ff_hot 1.98 V 110 C). They come from `signoff sim signoff/coiboot.toml BENCH --corner CORNER`, one run for each bench and corner: ron, sfdr, ramp, power, model, logic and flow on this tree (25 December 2026), the others on the same circuits the day before. "extracted" means the sampler extracted from its layout with the other blocks on the schematic.
 
 | row | figure | limit | worst corner | from | status |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ The project's own rows, from the budgets of the architecture:
 
 "Out of reach" marks a row that analysis and three recorded attempts in `doc/design_notes.md` show cannot be met within the architecture. The four planted faults are caught: a boot capacitor typed ten times too small in schematic and layout (ron_ratio past 1.3), a b9 finger wired to the b8 plate in the layout (LVS), eight units left off the b8 plate of the cdac (model SNDR 39.78 dB at tt on the refitted model) and the MSB trial typed one place too far in the logic (84837 logic bench failures). The open rows and their causes are in `signoff/pending`, the failures met on the way and the attempts on the open rows in `doc/design_notes.md`, and the design review with the run that covers each case in `doc/design_review.rst`. Outside CI, `doc/crossings.md` holds each block's shortest bench at the crossings of the ranges, and `doc/sfdr_reltol.md` the sfdr figure at reltol 1e-5 on an earlier state of the design (73.09 dB against 72.94 dB at tt).
 
-CI_TIME
+`.ci/run` prints its wall time and the CPU time of all that it ran. On a clean clone of the previous change it took 58 minutes and 277 CPU-minutes on 8 cores, against an aim of 30 minutes and 180 CPU-minutes (listed in `signoff/pending`). The model bench (44 CPU-minutes over three corners, two thirds of it the transistor run of the eight inputs) and its planted fault (40) cost most, then the 40 comparator seeds (42), sfdr (34), the ramp (32) and dc8 (27). Since then the ramp runs as four segments side by side and the model bench runs its transistor conversions beside its block fits, which shortens both benches' wall time but not their CPU time.
 
 ![the drawn sampler](doc/sampler_layout.png)
 
@@ -85,9 +85,9 @@ make test     # the measurement scripts' tcltest cases
 | target | does |
 |---|---|
 | `make all` | xschem netlists of the five leaf cells, the sampler's layout from Magic, and the logic compiled for d_cosim |
-| `make ramp` | the main job: 32 conversions of a 0.02 to 1.48 V ramp at tt |
+| `make ramp` | the main job: 32 conversions of a 0.02 to 1.48 V ramp at tt, as four segments side by side |
 | `make test` | tcltest cases of the Tcl measurements, of the decks' own measures on passive circuits, of the model and its fit, and of the logic and flow report readers |
-| `make signoff` | `signoff run` on both configurations, about 40 minutes on 8 cores |
+| `make signoff` | `signoff run` on both configurations, about an hour on 8 cores |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, into `doc/crossings.md` |
 | `make sfdr-reltol` | the sfdr bench at reltol 1e-4 and 1e-5, into `doc/sfdr_reltol.md` |
 | `make layout-png` | `doc/sampler_layout.png` from the built layout, with KLayout's Python module |

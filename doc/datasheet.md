@@ -67,7 +67,7 @@ Each figure is the worst over the corners that its row names. "Extracted" means 
 |---|---|---|---|---|---|
 | Ron ratio, 0.05 to 1.45 V | 1.045 (1.030 tt, 1.022 ff_hot) | at most 1.3, stretch 1.15 | ss_cold | extracted | `signoff sim signoff/coiboot.toml ron`, 25 Dec |
 | SFDR, 468.75 kHz full scale | 70.67 dB (73.01 tt, 75.18 ff_hot) | at least 66 dB | ss_cold | extracted | `signoff sim signoff/coiboot.toml sfdr`, 25 Dec |
-| slow ramp at typical, worst error | 0.700 LSB | at most 1 LSB | tt | extracted | `signoff sim ... ramp --corner tt`, 24 Dec |
+| slow ramp at typical, worst error over 32 conversions | 0.700 LSB | at most 1 LSB | tt | extracted | `signoff sim ... ramp --corner tt`, 25 Dec |
 | eight DC inputs converted | 8 of 8 | 8 | every corner | extracted | `signoff sim ... dc8 --corner CORNER`, 24 Dec |
 | eight DC inputs, worst error | 1.167 LSB | at most 2 LSB | ff_hot | extracted | `signoff sim ... dc8 --corner CORNER`, 24 Dec |
 | decision time, 0.7 mV beyond offset, 40 seeds | 7.34 ns | at most 20 ns | ss_cold | schematic | `signoff sim ... cmp_speed --corner ss_cold`, 24 Dec |
