@@ -62,6 +62,7 @@ proc ramp::main {} {
     global root
     set dir $::env(SIGNOFF_DIR)
     set deck [spicerun::bench_deck [file join $root benches ramp.sp] $root]
+    set deck [spicerun::link_logic $deck $dir $root]
     set runs {}
     for {set segment 0} {$segment < $segments} {incr segment} {
         set path [file join $dir ramp_$segment.sp]

@@ -249,14 +249,9 @@ proc fit::noise {} {
 # The eight DC inputs on the transistors, with the converter's clock: rising
 # edges 20.25 ns + k 62.5 ns. The run is the bench's longest, so it starts
 # first and runs beside the block fits.
-# ngspice lowers the case of a model's arguments, so the logic is linked
-# into the run folder and named relative to it.
 proc fit::start_levels {} {
-    set logic [file join $::env(SIGNOFF_DIR) coiboot_sar.vvp]
-    file delete $logic
-    file link -symbolic $logic [file join $::root build rtl coiboot_sar.vvp]
     set deck [bench_deck [file join $::root benches dc8.sp]]
-    set deck [string map [list $::root/build/rtl/coiboot_sar.vvp coiboot_sar.vvp] $deck]
+    set deck [spicerun::link_logic $deck $::env(SIGNOFF_DIR) $::root]
     set path [file join $::env(SIGNOFF_DIR) dc8.sp]
     write $path $deck
     return [spicerun::start $path [file join $::env(SIGNOFF_DIR) dc8.log]]

@@ -60,6 +60,19 @@ test spicerun-2.3 {a missing deck fails} -body {
     spicerun::run [file join $work none.sp] [file join $work none.log]
 } -returnCodes error -match glob -result {ngspice*}
 
+test spicerun-3.1 {the logic is linked into the run folder and named relative to it} -body {
+    set root [file join $work Project]
+    file mkdir [file join $root build rtl]
+    close [open [file join $root build rtl coiboot_sar.vvp] w]
+    set deck ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$root/build/rtl/coiboot_sar.vvp\"\]"
+    set text [spicerun::link_logic $deck $work $root]
+    list [string match {*sim_args=\["coiboot_sar.vvp"\]*} $text] [file readlink [file join $work coiboot_sar.vvp]]
+} -result [list 1 [file join $work Project build rtl coiboot_sar.vvp]]
+
+test spicerun-3.2 {a deck that names no logic fails} -body {
+    spicerun::link_logic "v1 a 0 1" $work /nowhere
+} -returnCodes error -match glob -result {the deck does not name*}
+
 removeDirectory spicerun_work
 
 cleanupTests

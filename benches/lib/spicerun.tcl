@@ -84,3 +84,16 @@ proc spicerun::bench_deck {path root} {
     return [join [list [lindex $lines 0] "" {*}$includes $body] \n]
 }
 
+# ngspice lowers the case of a deck, the logic's path in sim_args included,
+# so the compiled logic is linked into the run folder and named relative to it.
+proc spicerun::link_logic {deck folder root} {
+    set logic [file join $root build rtl coiboot_sar.vvp]
+    if {[string first $logic $deck] < 0} {
+        error "the deck does not name $logic"
+    }
+    set link [file join $folder coiboot_sar.vvp]
+    file delete $link
+    file link -symbolic $link $logic
+    return [string map [list $logic coiboot_sar.vvp] $deck]
+}
+
