@@ -369,7 +369,7 @@ Both records are above the 55 dB of the model's SNDR row and neither misses a co
 - **Icarus and strings.** Icarus 13 stops with "%cmp/u operand width mismatch" when a `case` switches on a `string`, both in the bench's mode and in the parameter reader. Both compare in turn with `==`.
 - **A held level kept its step's slope.** The lag term used the slope of the last change of vin, so for the eight DC levels the step at the start of the record (0.05 V in 1 ns) stayed on as 0.05 V/ns and put the first code 16 LSB low (18 against 33 on the transistors). A vin that has not moved for 5 ns is now taken as still.
 - **The drift scaled twice.** The array deck prints the drift in V/ns and the fit multiplied it by 1e-9 again. The drift is below a microvolt over a conversion at every corner, so no figure moved.
-- **Paths in d_cosim.** ngspice lowers the case of a model's string arguments, so the logic's image is linked into the run folder and named relative to it.
+- **Paths in d_cosim.** ngspice lowers the case of a model's string arguments, so the logic's image is linked into the run folder and named relative to it. The ramp's segments first missed this. In a clean clone under a path with capitals, Icarus could not open the logic in any segment, and one of them hung in d_cosim's start-up until it was stopped. Both benches now use one helper for the link.
 
 ## SAR logic
 
