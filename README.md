@@ -67,7 +67,7 @@ The project's own rows, from the budgets of the architecture:
 
 "Out of reach" marks a row that analysis and three recorded attempts in `doc/design_notes.md` show cannot be met within the architecture. The four planted faults are caught: a boot capacitor typed ten times too small in schematic and layout (ron_ratio past 1.3), a b9 finger wired to the b8 plate in the layout (LVS), eight units left off the b8 plate of the cdac (model SNDR 39.78 dB at tt on the refitted model) and the MSB trial typed one place too far in the logic (84837 logic bench failures). The open rows and their causes are in `signoff/pending`, the failures met on the way and the attempts on the open rows in `doc/design_notes.md`, and the design review with the run that covers each case in `doc/design_review.rst`. Outside CI, `doc/crossings.md` holds each block's shortest bench at the crossings of the ranges, and `doc/sfdr_reltol.md` the sfdr figure at reltol 1e-5 on an earlier state of the design (73.09 dB against 72.94 dB at tt).
 
-`.ci/run` prints its wall time and the CPU time of all that it ran. On a clean clone of the previous change it took 58 minutes and 277 CPU-minutes on 8 cores, against an aim of 30 minutes and 180 CPU-minutes (listed in `signoff/pending`). The model bench (44 CPU-minutes over three corners, two thirds of it the transistor run of the eight inputs) and its planted fault (40) cost most, then the 40 comparator seeds (42), sfdr (34), the ramp (32) and dc8 (27). Since then the ramp runs as four segments side by side and the model bench runs its transistor conversions beside its block fits, which shortens both benches' wall time but not their CPU time.
+`.ci/run` prints its wall time and the CPU time of all that it ran. On a clean clone of this change it took 55 minutes and 327 CPU-minutes on 8 cores, against an aim of 30 minutes and 180 CPU-minutes (listed in `signoff/pending`). The specification rows took 36 minutes of it and the planted faults 19, most of that the model bench refitted under its fault. The largest costs are sfdr, dc8, the 40 comparator seeds and the model bench with its own transistor run of the eight inputs, at every corner. The ramp runs as four segments side by side and the model bench runs its transistor conversions beside its block fits, which shortened the wall time of the previous change's run (58 minutes, 277 CPU-minutes) a little, but with more runs than cores each run took longer, so the CPU time rose.
 
 ![the drawn sampler](doc/sampler_layout.png)
 
