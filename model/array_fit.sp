@@ -31,6 +31,9 @@ xbt2 trk_buf vssa vssa vdda vdda trk_e sky130_fd_sc_hd__buf_2
 * BOTTOM PLATES
 * Every plate holds mid-scale while the top switch opens, then from 100 ns
 * each steps up by 0.5 V in turn, 40 ns apart, b9 first and the dummy last.
+* The plates are driven from ideal sources on purpose: a weight is a ratio
+* of settled charges, read 40 ns after each step, so the drivers' impedance
+* would only slow the step. The drivers are in the tracking fit and dc8.
 vb9 b9 0 pwl(0 0.75 100n 0.75 100.2n 1.25)
 vb8 b8 0 pwl(0 0.75 140n 0.75 140.2n 1.25)
 vb7 b7 0 pwl(0 0.75 180n 0.75 180.2n 1.25)

@@ -266,8 +266,8 @@ proc fit::finish_levels {channel} {
             lappend results $result
         }
     }
-    if {![llength $results]} {
-        error "fit: no transistor conversion of the eight inputs completed"
+    if {[llength $results] != 8} {
+        error "fit: [llength $results] of the eight transistor conversions completed with a known code"
     }
     return $results
 }
