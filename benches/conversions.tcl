@@ -57,11 +57,13 @@ proc conversions::measure {wave vref vdd} {
 proc conversions::summary {results {least 1}} {
     set count 0
     set worst {}
+    set sum 0.0
     foreach result $results {
         if {![dict get $result known]} {
             continue
         }
         incr count
+        set sum [expr {$sum + [dict get $result error]}]
         set error [expr {abs([dict get $result error])}]
         if {$worst eq {} || $error > $worst} {
             set worst $error
@@ -73,7 +75,7 @@ proc conversions::summary {results {least 1}} {
     if {$count < $least} {
         error "conversions: $count conversions completed with a known code, $least needed"
     }
-    return [dict create conversions $count max_error_lsb $worst]
+    return [dict create conversions $count max_error_lsb $worst mean_error_lsb [expr {$sum / $count}]]
 }
 
 if {[info script] eq $::argv0} {

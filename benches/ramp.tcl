@@ -2,7 +2,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib spicerun.tcl]
 source [file join $root benches conversions.tcl]
 
-# The 32 conversions of benches/ramp.sp run as four segments side by side.
+# The 32 conversions of benches/ramp.sp run as four segments, side by side
+# where the bench has the cores.
 # Segment k starts from reset with the input that the whole ramp has 8k us
 # later, so its conversions see the inputs of conversions 8k to 8k + 7.
 namespace eval ramp {
@@ -69,15 +70,15 @@ proc ramp::main {} {
         set channel [open $path w]
         puts -nonewline $channel [segment_deck $deck $segment]
         close $channel
-        lappend runs [list [spicerun::start $path [file join $dir ramp_$segment.log]] $path]
+        lappend runs [list $path [file join $dir ramp_$segment.log]]
     }
 
     set failure {}
     set segment_results {}
     set segment 0
-    foreach run $runs {
-        lassign $run channel path
-        if {[catch {spicerun::finish $channel $path [file join $dir ramp_$segment.log]} message]} {
+    foreach result [spicerun::run_all $runs] {
+        lassign $result status message
+        if {$status ne "ok"} {
             lappend failure $message
         } else {
             set wave [waveform::read [file join $dir ramp_$segment.txt]]

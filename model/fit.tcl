@@ -311,15 +311,21 @@ proc fit::parameters {values} {
 }
 
 # The blocks and the eight inputs on the transistors at this corner, into
-# params.txt; returns the transistor conversions.
+# params.txt; returns the transistor conversions. The transistor run goes
+# beside the block fits only where a second core is ours.
 proc fit::characterise {} {
-    set levels [start_levels]
-    if {[catch {blocks} values options]} {
-        catch {exec kill [pid $levels]}
-        catch {close $levels}
-        return -options $options $values
+    if {[spicerun::cores] > 1} {
+        set levels [start_levels]
+        if {[catch {blocks} values options]} {
+            catch {exec kill [pid $levels]}
+            catch {close $levels}
+            return -options $options $values
+        }
+        set results [finish_levels $levels]
+    } else {
+        set results [finish_levels [start_levels]]
+        set values [blocks]
     }
-    set results [finish_levels $levels]
     dict set values aperture_ns [aperture $results]
     write [file join $::env(SIGNOFF_DIR) params.txt] [parameters $values]
 
@@ -333,6 +339,14 @@ proc fit::characterise {} {
     puts [format "latch_tau_ns = %.4f" [dict get $values latch_tau_ns]]
     puts [format "aperture_ns = %.4f" [dict get $values aperture_ns]]
     puts "transistor_conversions = [llength $results]"
+    foreach result $results {
+        dict with result {
+            puts [format "transistor: vin %.5f V, code %d, error %+.3f LSB" $vin $code $error]
+        }
+    }
+    set summary [conversions::summary $results 8]
+    puts [format "transistor_max_error_lsb = %.3f" [dict get $summary max_error_lsb]]
+    puts [format "transistor_mean_error_lsb = %.3f" [dict get $summary mean_error_lsb]]
     return $results
 }
 
@@ -386,8 +400,12 @@ proc fit::judge {results} {
         error "fit: the model gave [llength $codes] codes for [llength $results] inputs"
     }
     set code_diff 0
+    set code_sum 0
     foreach result $results code $codes {
-        set code_diff [expr {max($code_diff, abs($code - [dict get $result code]))}]
+        set difference [expr {$code - [dict get $result code]}]
+        set code_diff [expr {max($code_diff, abs($difference))}]
+        incr code_sum $difference
+        puts [format "model: vin %.5f V, code %d, transistors %d" [dict get $result vin] $code [dict get $result code]]
     }
 
     # SPECTRUM
@@ -395,6 +413,9 @@ proc fit::judge {results} {
     for {set seed 0} {$seed <= $seeds} {incr seed} {
         set codes [model $image [list +mode=sine +samples=$samples +cycles=$cycles +seed=$seed +params=$params] \
             [file join $dir sine_seed$seed.txt]]
+        if {[llength $codes] != $samples} {
+            error "fit: the record of seed $seed holds [llength $codes] codes, $samples asked for"
+        }
         set sndr [spectrum::sndr_db $codes $cycles]
         puts [format "sndr_seed%d_db = %.2f" $seed $sndr]
         if {$worst eq {} || $sndr < $worst} {
@@ -403,6 +424,7 @@ proc fit::judge {results} {
     }
     puts [format "sndr_db = %.2f" $worst]
     puts "code_diff_lsb = $code_diff"
+    puts [format "code_mean_diff_lsb = %.3f" [expr {double($code_sum) / [llength $results]}]]
 }
 
 proc fit::main {} {

@@ -17,10 +17,11 @@ abridge_in [clk_l rst_n_l en_l cmp_out_l] [clk_q rst_n_q en_q cmp_q] coiboot_to_
 alogic [clk_q rst_n_q en_q cmp_q]
 + [sample_q park_q cmp_en_q dac9_q dac8_q dac7_q dac6_q dac5_q dac4_q dac3_q dac2_q dac1_q dac0_q
 + code9_q code8_q code7_q code6_q code5_q code4_q code3_q code2_q code1_q code0_q valid_q] coiboot_sar_logic
+* The codes and valid leave the bridge as they are, because they feed no analog block.
 abridge_out [sample_q park_q cmp_en_q dac9_q dac8_q dac7_q dac6_q dac5_q dac4_q dac3_q dac2_q dac1_q dac0_q
 + code9_q code8_q code7_q code6_q code5_q code4_q code3_q code2_q code1_q code0_q valid_q]
 + [sample_v park_v cmp_en_v dac9_v dac8_v dac7_v dac6_v dac5_v dac4_v dac3_v dac2_v dac1_v dac0_v
-+ code9_v code8_v code7_v code6_v code5_v code4_v code3_v code2_v code1_v code0_v valid_v] coiboot_from_logic
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid] coiboot_from_logic
 
 .model coiboot_to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model coiboot_from_logic dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
@@ -39,16 +40,5 @@ xout_dac3 dac3_v vssa vssa vccd vccd dac3_a sky130_fd_sc_hd__buf_2
 xout_dac2 dac2_v vssa vssa vccd vccd dac2_a sky130_fd_sc_hd__buf_2
 xout_dac1 dac1_v vssa vssa vccd vccd dac1_a sky130_fd_sc_hd__buf_2
 xout_dac0 dac0_v vssa vssa vccd vccd dac0_a sky130_fd_sc_hd__buf_2
-xout_code9 code9_v vssa vssa vccd vccd code9 sky130_fd_sc_hd__buf_2
-xout_code8 code8_v vssa vssa vccd vccd code8 sky130_fd_sc_hd__buf_2
-xout_code7 code7_v vssa vssa vccd vccd code7 sky130_fd_sc_hd__buf_2
-xout_code6 code6_v vssa vssa vccd vccd code6 sky130_fd_sc_hd__buf_2
-xout_code5 code5_v vssa vssa vccd vccd code5 sky130_fd_sc_hd__buf_2
-xout_code4 code4_v vssa vssa vccd vccd code4 sky130_fd_sc_hd__buf_2
-xout_code3 code3_v vssa vssa vccd vccd code3 sky130_fd_sc_hd__buf_2
-xout_code2 code2_v vssa vssa vccd vccd code2 sky130_fd_sc_hd__buf_2
-xout_code1 code1_v vssa vssa vccd vccd code1 sky130_fd_sc_hd__buf_2
-xout_code0 code0_v vssa vssa vccd vccd code0 sky130_fd_sc_hd__buf_2
-xout_valid valid_v vssa vssa vccd vccd valid sky130_fd_sc_hd__buf_2
 
 .ends coiboot

@@ -60,6 +60,14 @@ test conversions-1.2 {worst error is the second, positive one after a negative f
     list [dict get $summary conversions] [format %.3f [dict get $summary max_error_lsb]]
 } -result {3 1.487}
 
+test conversions-1.6 {the mean error keeps its sign, here negative} -body {
+    format %.3f [dict get [measured {89 155 225}] mean_error_lsb]
+} -result -0.180
+
+test conversions-1.7 {the mean error keeps its sign, here positive} -body {
+    format %.3f [dict get [measured {87 158 225}] mean_error_lsb]
+} -result 0.153
+
 test conversions-1.3 {vin is read at the falling trk_e edge, not the rising one} -body {
     set results [conversions::measure [make_record {88 157 225}] 1.5 1.8]
     format %.4f [dict get [lindex $results 1] vin]

@@ -60,6 +60,35 @@ test spicerun-2.3 {a missing deck fails} -body {
     spicerun::run [file join $work none.sp] [file join $work none.log]
 } -returnCodes error -match glob -result {ngspice*}
 
+test spicerun-2.4 {runs beyond the limit wait, and results keep their order} -body {
+    set runs {}
+    foreach value {3 1 2} {
+        set path [deck level$value "v1 out 0 $value\n.control\nop\necho \"out = \$&v(out)\"\n.endc"]
+        lappend runs [list $path [file join $work level$value.log]]
+    }
+    set figures {}
+    foreach result [spicerun::run_all $runs 2] {
+        lassign $result status text
+        lappend figures $status [spicerun::figure $text out]
+    }
+    set figures
+} -result {ok 3 ok 1 ok 2}
+
+test spicerun-2.5 {a failed run is reported in its place, the others still run} -body {
+    set good [deck good "v1 out 0 2\n.control\nop\necho \"out = \$&v(out)\"\n.endc"]
+    set runs [list [list [file join $work none.sp] [file join $work none2.log]] [list $good [file join $work good.log]]]
+    lmap result [spicerun::run_all $runs 1] {lindex $result 0}
+} -result {error ok}
+
+test spicerun-2.6 {one core where signoff gives one} -body {
+    set saved [array get ::env OMP_NUM_THREADS]
+    set ::env(OMP_NUM_THREADS) 1
+    set count [spicerun::cores]
+    unset ::env(OMP_NUM_THREADS)
+    array set ::env $saved
+    set count
+} -result 1
+
 test spicerun-3.1 {the logic is linked into the run folder and named relative to it} -body {
     set root [file join $work Project]
     file mkdir [file join $root build rtl]

@@ -24,6 +24,15 @@ proc mim {name x y top bottom side} {
     label $x [expr {$y + 30}] $bottom 1
 }
 
+# The kit scales its mismatch sigma by the subcircuit's mult, which the symbol
+# leaves at 1, so a plate of count units passes it beside m.
+proc plate {name x y top bottom side count} {
+    put "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $y 0 0 {name=$name model=cap_mim_m3_1 W=$side L=$side MF=$count spiceprefix=X"
+    put "format=\"@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF\"}"
+    label $x [expr {$y - 30}] $top 1
+    label $x [expr {$y + 30}] $bottom 1
+}
+
 proc mos {symbol name x y drain gate source body width fingers length model} {
     put "C {sky130_fd_pr/$symbol.sym} $x $y 0 0 \{name=$name"
     put "L=$length"
@@ -57,9 +66,6 @@ proc note {x y text {size 0.2}} {
 
 set label_count 0
 set unit_side 1.5
-set columns 32
-set pitch_x 40
-set pitch_y 100
 
 # HEADER
 put "v {xschem version=3.4.5 file_version=1.2}"
@@ -139,17 +145,15 @@ foreach bit {9 8 7 6 5 4 3 2 1 0 d} {
 
 # UNIT ARRAY
 note 0 -560 "UNIT ARRAY: cap_mim_m3_1 1.5 x 1.5 um, 5.4 fF, mismatch sigma about 0.31 %.
-One instance each, so every unit draws its own mismatch. c0 is the top plate." 0.3
-set y -400
+One instance a plate, m = mult = its unit count. Its one mismatch draw then has
+the sigma of the sum of that many units, as the drawn plate would. An instance a
+unit adds about 2000 devices to every converter run for the same capacitance." 0.3
+set x 0
 foreach bit {9 8 7 6 5 4 3 2 1 0 d} {
     set units [expr {$bit eq "d" ? 1 : 1 << $bit}]
-    note -300 [expr {$y - 20}] "b$bit, $units" 0.3
-    for {set index 0} {$index < $units} {incr index} {
-        set x [expr {($index % $columns) * $pitch_x}]
-        set row_y [expr {$y + ($index / $columns) * $pitch_y}]
-        mim C${bit}_$index $x $row_y top b$bit $unit_side
-    }
-    set y [expr {$y + (($units + $columns - 1) / $columns) * $pitch_y + 60}]
+    note [expr {$x - 20}] -440 "b$bit, $units" 0.3
+    plate C$bit $x -400 top b$bit $unit_side $units
+    incr x 160
 }
 
 close $output

@@ -5,6 +5,47 @@ proc spicerun::run {deck log} {
     return [finish [start $deck $log] $deck $log]
 }
 
+# Cores that a bench may use. nproc follows the affinity and the
+# OMP_NUM_THREADS that signoff gives each of its runs, so a bench under
+# signoff gets one.
+proc spicerun::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "cannot tell how many cores this bench may use: $count"
+    }
+    return $count
+}
+
+# Runs every {deck log} of runs, at most limit at a time, oldest finished
+# first, and returns {ok text} or {error message} for each in order.
+proc spicerun::run_all {runs {limit {}}} {
+    if {$limit eq {}} {
+        set limit [cores]
+    }
+    set results {}
+    set started {}
+    set next 0
+    while {[llength $results] < [llength $runs]} {
+        while {$next < [llength $runs] && [llength $started] < $limit} {
+            lassign [lindex $runs $next] deck log
+            if {[catch {start $deck $log} channel]} {
+                set channel {}
+            }
+            lappend started [list $channel $deck $log]
+            incr next
+        }
+        set started [lassign $started oldest]
+        lassign $oldest channel deck log
+        if {$channel eq {}} {
+            lappend results [list error "ngspice did not start on $deck"]
+        } elseif {[catch {finish $channel $deck $log} text]} {
+            lappend results [list error $text]
+        } else {
+            lappend results [list ok $text]
+        }
+    }
+    return $results
+}
+
 # A run in the background: start returns a channel that finish closes, which
 # waits for ngspice and reads its log.
 proc spicerun::start {deck log} {
