@@ -40,12 +40,15 @@ proc stdcell_netlist {} {
     return [file join $root sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 }
 
+# Steps of up to 0.1 ns between the edges: the decision itself still takes
+# steps of a few ps, and a trial runs in less than half the time of a 20 ps cap
+# with the same offset and decision time to 10 ps.
 proc trial {dv pre vhalf {timing ""}} {
     set lines [list \
         "alterparam dv = $dv" \
         "alterparam pre = $pre" \
         "reset" \
-        "tran 20p 59n" \
+        "tran 20p 59n 0 0.1n" \
         "meas tran vo find v(out) at=58n" \
         "meas tran vp find v(inp) at=38n" \
         "meas tran vn find v(inn) at=38n" \

@@ -105,4 +105,5 @@ if {[info script] eq $::argv0} {
     }
     puts "conversions = [dict get $summary conversions]"
     puts [format "max_error_lsb = %.3f" [dict get $summary max_error_lsb]]
+    puts [format "mean_error_lsb = %.3f" [dict get $summary mean_error_lsb]]
 }

@@ -1,8 +1,8 @@
 coiboot sampling SFDR near Nyquist
 
 .option num_threads=1
-* unchanged devices are not evaluated again, as in the converter benches
-.option bypass=1
+* solver as in the converter benches
+.option bypass=1 klu
 .include spice/coiboot_analog.spice
 .include benches/lib/phases_stimulus.spice
 .include benches/lib/sfdr_codes.spice
