@@ -107,9 +107,13 @@ proc flow::run {work} {
 
     set flow_home [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
     set log [file join $work flow.log]
+    # nproc gives the cores that this run may use, one under signoff
+    if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
+        error "cannot tell how many cores the flow may use: $cores"
+    }
     set command [list make -C $work -f [file join $flow_home Makefile] \
         FLOW_HOME=$flow_home DESIGN_CONFIG=[file join $root flow config.mk] \
-        COIBOOT_ROOT=$root WORK_HOME=$work NUM_CORES=2 finish]
+        COIBOOT_ROOT=$root WORK_HOME=$work NUM_CORES=$cores finish]
     if {[catch {exec {*}$command >& $log}]} {
         set lines [split [string trimright [read_text $log]] \n]
         error "OpenROAD flow failed, log in $log:\n[join [lrange $lines end-20 end] \n]"
