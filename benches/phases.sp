@@ -5,9 +5,12 @@ vdda vdda 0 {vdd}
 vssa vssa 0 0
 
 * CLOCK
+* A clock tree buffer, then coiboot's own clock cell and its route.
 vclk clk_src 0 pulse(0 {vdd} 9.95n 0.1n 0.1n 31.15n 62.5n)
 xbc1 clk_src vssa vssa vdda vdda clk_buf sky130_fd_sc_hd__buf_1
-xbc2 clk_buf vssa vssa vdda vdda clk sky130_fd_sc_hd__buf_4
+xbc2 clk_buf vssa vssa vdda vdda clk_pin sky130_fd_sc_hd__buf_4
+xbc3 clk_pin vssa vssa vdda vdda clk sky130_fd_sc_hd__buf_1
+cwc clk vssa 10f
 
 * LOGIC REQUESTS, TWO CONVERSIONS FROM THE S = 15 STATE
 vsample sample_src 0 pwl(0 0 10.5n 0 10.6n {vdd} 260.5n {vdd} 260.6n 0
@@ -16,12 +19,15 @@ vpark park_src 0 pwl(0 {vdd} 10.5n {vdd} 10.6n 0 948n 0 948.1n {vdd}
 + 1010.5n {vdd} 1010.6n 0 1948n 0 1948.1n {vdd})
 vcmp cmp_en_src 0 pwl(0 0 323n 0 323.1n {vdd} 948n {vdd} 948.1n 0
 + 1323n 0 1323.1n {vdd} 1948n {vdd} 1948.1n 0)
-xbs sample_src vssa vssa vdda vdda sample sky130_fd_sc_hd__buf_2
-xbp park_src vssa vssa vdda vdda park sky130_fd_sc_hd__buf_2
-xbe cmp_en_src vssa vssa vdda vdda cmp_en sky130_fd_sc_hd__buf_2
+xbs sample_src vssa vssa vdda vdda sample sky130_fd_sc_hd__buf_1
+xbp park_src vssa vssa vdda vdda park sky130_fd_sc_hd__buf_1
+xbe cmp_en_src vssa vssa vdda vdda cmp_en sky130_fd_sc_hd__buf_1
+cws sample vssa 10f
+cwp park vssa 10f
+cwe cmp_en vssa 10f
 
 * PHASE GENERATOR
-xdut clk sample park cmp_en trk_e trk trk_b hold drv_en park_d cmp_clk vdda vssa phase_gen
+xdut clk sample park cmp_en trk_e trk hold drv_en park_d cmp_clk vdda vssa phase_gen
 
 * NEXT STAGES
 xltrke trk_e vssa sky130_fd_pr__cap_mim_m3_1 w=8 l=8

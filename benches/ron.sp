@@ -30,14 +30,13 @@ vdn dns 0 pulse(0 {vdd} 20n 0.3n 0.3n 280n 1u)
 vpark parks 0 pulse({vdd} 0 350n 0.3n 0.3n 390n 1u)
 xbhold holds 0 0 vdda vdda hold sky130_fd_sc_hd__buf_4
 xbtrk trks 0 0 vdda vdda trk sky130_fd_sc_hd__buf_4
-xbtrkb trks 0 0 vdda vdda trk_b sky130_fd_sc_hd__inv_2
 xbdn dns 0 0 vdda vdda dn sky130_fd_sc_hd__buf_4
 xbpark parks 0 0 vdda vdda park_b sky130_fd_sc_hd__buf_4
 * 100 uA into b9 for the last 95 ns of every track
 itest 0 b9 pulse(0 100u 900n 0.01n 0.01n 95n 1u)
 
 * SAMPLER
-xs vin b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd trk trk_b hold pwell vdda 0 sampler
+xs vin b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd trk hold pwell vdda 0 sampler
 * p-well load as in coiboot_analog. The kit diode_pw2dn stalls the time step, so a MIM of its
 * zero-bias capacitance less the extracted well overlap stands in.
 xdwell pwell vdda sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15

@@ -7,7 +7,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # DRIVERS AND LOADS
-# Every port meets a kit buf_2 on the analog side. The load is its input with
+# Every input comes from a kit buf_2. An output drives a kit buf_1 or buf_2 on
+# the analog side, or the IP's own pin, and the load is a buf_2's input with
 # room for the route.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]

@@ -272,7 +272,7 @@ proc nwell {placed yrail} {
 
 # SPINES, LEFT TO RIGHT
 # Empty slots keep the boosted gate and the kicked latch nodes away from their neighbours.
-set spines {vssa - gate - vin pwell - pgate - pgq - kick - win win_b gap on_g trk hold hold_l init_g hold_n trk_b vdda - ctop cbot}
+set spines {vssa - gate - vin pwell - pgate - pgq - kick - win win_b gap on_g trk hold hold_l init_g hold_n vdda - ctop cbot}
 
 # FINGERS IN THE SWITCHED P-WELL
 # Largest finger in the middle, one shorted dummy at each end tied to the well taps.
@@ -452,16 +452,12 @@ foreach spec $capacitors {
 }
 
 # LABELS
-# A port with no device still gets a piece of its spine to carry the label.
 proc name {net layer x y {port 0}} {
     box values [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
     label $net c $layer
     if {$port} {port make $port}
 }
-set ports {vin b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd trk trk_b hold pwell vdda vssa}
-foreach net $ports {
-    if {[info exists spinex($net)] && ![info exists spiney($net)]} {reach $net $supplyrail}
-}
+set ports {vin b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd trk hold pwell vdda vssa}
 lay_spines
 set number 1
 foreach net $ports {

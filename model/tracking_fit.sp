@@ -37,14 +37,14 @@ xbsample samples 0 0 vdda vdda sample sky130_fd_sc_hd__buf_2
 xbpark parks 0 0 vdda vdda park sky130_fd_sc_hd__buf_2
 
 * PHASES
-xphase clk sample park 0 trk_e trk trk_b hold drv_en park_d cmp_clk vdda 0 phase_gen
+xphase clk sample park 0 trk_e trk hold drv_en park_d cmp_clk vdda 0 phase_gen
 xltrke trk_e 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xlcmp cmp_clk 0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xldrv drv_en 0 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
 xlpark park_d 0 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
 
 * SAMPLER, ARRAY AND DRIVERS
-xs vin b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd trk trk_b hold pwell vdda 0 sampler
+xs vin b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd trk hold pwell vdda 0 sampler
 * p-well load as in coiboot_analog
 xdwell pwell vdda sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15
 xarray b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd top vcm trk_e vdda 0 cdac

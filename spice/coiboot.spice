@@ -2,7 +2,7 @@
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vdda vccd vssa
 
 * ANALOG CORE
-xanalog vin vref vcm clk sample_a park_a cmp_en_a
+xanalog vin vref vcm clk_a sample_a park_a cmp_en_a
 + dac9_a dac8_a dac7_a dac6_a dac5_a dac4_a dac3_a dac2_a dac1_a dac0_a cmp_out vdda vssa coiboot_analog
 
 * LOGIC INPUT CELLS
@@ -10,6 +10,9 @@ xin_clk clk vssa vssa vccd vccd clk_l sky130_fd_sc_hd__buf_2
 xin_rst_n rst_n vssa vssa vccd vccd rst_n_l sky130_fd_sc_hd__buf_2
 xin_en en vssa vssa vccd vccd en_l sky130_fd_sc_hd__buf_2
 xin_cmp_out cmp_out vssa vssa vccd vccd cmp_out_l sky130_fd_sc_hd__buf_2
+
+* PHASE_GEN CLOCK CELL
+xclk_a clk vssa vssa vccd vccd clk_a sky130_fd_sc_hd__buf_1
 
 * SAR LOGIC
 * The model line, coiboot_sar_logic, is given by the testbench because it names the compiled logic's path.
@@ -27,9 +30,13 @@ abridge_out [sample_q park_q cmp_en_q dac9_q dac8_q dac7_q dac6_q dac5_q dac4_q 
 .model coiboot_from_logic dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
 
 * LOGIC OUTPUT CELLS
-xout_sample sample_v vssa vssa vccd vccd sample_a sky130_fd_sc_hd__buf_2
-xout_park park_v vssa vssa vccd vccd park_a sky130_fd_sc_hd__buf_2
-xout_cmp_en cmp_en_v vssa vssa vccd vccd cmp_en_a sky130_fd_sc_hd__buf_2
+* Every cell that drives phase_gen, xclk_a included, is a buf_1. Such a net
+* carries a few gates and a short route, and a buf_2 or buf_4 output stage
+* kicks it 0.15 to 0.2 V past a rail at ss_cold through its own gate overlap.
+* A buf_1 with the route keeps it within 0.05 V.
+xout_sample sample_v vssa vssa vccd vccd sample_a sky130_fd_sc_hd__buf_1
+xout_park park_v vssa vssa vccd vccd park_a sky130_fd_sc_hd__buf_1
+xout_cmp_en cmp_en_v vssa vssa vccd vccd cmp_en_a sky130_fd_sc_hd__buf_1
 xout_dac9 dac9_v vssa vssa vccd vccd dac9_a sky130_fd_sc_hd__buf_2
 xout_dac8 dac8_v vssa vssa vccd vccd dac8_a sky130_fd_sc_hd__buf_2
 xout_dac7 dac7_v vssa vssa vccd vccd dac7_a sky130_fd_sc_hd__buf_2

@@ -2,7 +2,7 @@
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 cmp_out vdda vssa
 
 * SAMPLING SWITCH
-xsampler vin b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd trk trk_b hold pwell vdda vssa sampler
+xsampler vin b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd trk hold pwell vdda vssa sampler
 
 * P-WELL JUNCTION
 * The kit's diode_pw2dn stalls ngspice's time step in transient (the deck in
@@ -37,7 +37,7 @@ xreplica vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa cmp_ref vcm trk_
 xcmp top cmp_ref cmp_clk cmp_out vdda vssa comparator
 
 * PHASES
-xphase clk sample park cmp_en trk_e trk trk_b hold drv_en park_d cmp_clk vdda vssa phase_gen
+xphase clk sample park cmp_en trk_e trk hold drv_en park_d cmp_clk vdda vssa phase_gen
 
 * VCM DECOUPLING
 * Ten 30 x 30 um plates give 16.08 pF at the low capacitance corner (1.78 fF/um2),
@@ -64,5 +64,10 @@ cw_clk cmp_clk vssa 10f
 cw_trke trk_e vssa 10f
 cw_drven drv_en vssa 30f
 cw_parkd park_d vssa 30f
+* about 100 um from the logic's cells to phase_gen
+cw_clk_in clk vssa 10f
+cw_sample sample vssa 10f
+cw_park park vssa 10f
+cw_cmp_en cmp_en vssa 10f
 
 .ends coiboot_analog

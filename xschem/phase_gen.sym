@@ -27,20 +27,17 @@ L 7 80 -40 100 -40 {}
 B 5 97.5 -42.5 102.5 -37.5 {name=trk dir=out}
 T {trk} 75 -46 0 1 0.2 0.2 {}
 L 7 80 -20 100 -20 {}
-B 5 97.5 -22.5 102.5 -17.5 {name=trk_b dir=out}
-T {trk_b} 75 -26 0 1 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=hold dir=out}
+T {hold} 75 -26 0 1 0.2 0.2 {}
 L 7 80 0 100 0 {}
-B 5 97.5 -2.5 102.5 2.5 {name=hold dir=out}
-T {hold} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=drv_en dir=out}
+T {drv_en} 75 -6 0 1 0.2 0.2 {}
 L 7 80 20 100 20 {}
-B 5 97.5 17.5 102.5 22.5 {name=drv_en dir=out}
-T {drv_en} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=park_d dir=out}
+T {park_d} 75 14 0 1 0.2 0.2 {}
 L 7 80 40 100 40 {}
-B 5 97.5 37.5 102.5 42.5 {name=park_d dir=out}
-T {park_d} 75 34 0 1 0.2 0.2 {}
-L 7 80 60 100 60 {}
-B 5 97.5 57.5 102.5 62.5 {name=cmp_clk dir=out}
-T {cmp_clk} 75 54 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=cmp_clk dir=out}
+T {cmp_clk} 75 34 0 1 0.2 0.2 {}
 L 7 0 -100 0 -80 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdda dir=inout}
 T {vdda} 5 -78 0 0 0.2 0.2 {}

@@ -17,11 +17,10 @@ C {iopin.sym} -2100 -340 0 0 {name=p10 lab=b1}
 C {iopin.sym} -2100 -300 0 0 {name=p11 lab=b0}
 C {iopin.sym} -2100 -260 0 0 {name=p12 lab=bd}
 C {ipin.sym} -2100 -220 0 0 {name=p13 lab=trk}
-C {ipin.sym} -2100 -180 0 0 {name=p14 lab=trk_b}
-C {ipin.sym} -2100 -140 0 0 {name=p15 lab=hold}
-C {iopin.sym} -2100 -100 0 0 {name=p16 lab=pwell}
-C {iopin.sym} -2100 -60 0 0 {name=p17 lab=vdda}
-C {iopin.sym} -2100 -20 0 0 {name=p18 lab=vssa}
+C {ipin.sym} -2100 -180 0 0 {name=p15 lab=hold}
+C {iopin.sym} -2100 -140 0 0 {name=p16 lab=pwell}
+C {iopin.sym} -2100 -100 0 0 {name=p17 lab=vdda}
+C {iopin.sym} -2100 -60 0 0 {name=p18 lab=vssa}
 T {PHASE BUFFERS} -1850 -820 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1800 -700 0 0 {name=MPhold1 W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -51,19 +51,16 @@ L 4 -120 -90 -100 -90 {}
 B 5 -122.5 -92.5 -117.5 -87.5 {name=trk dir=in}
 T {trk} -95 -97 0 0 0.2 0.2 {}
 L 4 -120 -70 -100 -70 {}
-B 5 -122.5 -72.5 -117.5 -67.5 {name=trk_b dir=in}
-T {trk_b} -95 -77 0 0 0.2 0.2 {}
-L 4 -120 -50 -100 -50 {}
-B 5 -122.5 -52.5 -117.5 -47.5 {name=hold dir=in}
-T {hold} -95 -57 0 0 0.2 0.2 {}
+B 5 -122.5 -72.5 -117.5 -67.5 {name=hold dir=in}
+T {hold} -95 -77 0 0 0.2 0.2 {}
 L 4 120 110 100 110 {}
 B 5 117.5 107.5 122.5 112.5 {name=pwell dir=inout}
 T {pwell} 95 103 0 1 0.2 0.2 {}
+L 4 -120 -50 -100 -50 {}
+B 5 -122.5 -52.5 -117.5 -47.5 {name=vdda dir=inout}
+T {vdda} -95 -57 0 0 0.2 0.2 {}
 L 4 -120 -30 -100 -30 {}
-B 5 -122.5 -32.5 -117.5 -27.5 {name=vdda dir=inout}
-T {vdda} -95 -37 0 0 0.2 0.2 {}
-L 4 -120 -10 -100 -10 {}
-B 5 -122.5 -12.5 -117.5 -7.5 {name=vssa dir=inout}
-T {vssa} -95 -17 0 0 0.2 0.2 {}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=vssa dir=inout}
+T {vssa} -95 -37 0 0 0.2 0.2 {}
 T {@symname} 0 -150 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 135 0 0 0.25 0.25 {hcenter=true}

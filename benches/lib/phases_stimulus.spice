@@ -7,8 +7,10 @@ vvcm vcm_source 0 {vcm}
 rvcm vcm_source vcm 1k
 
 * CLOCK
+* A clock tree buffer, then coiboot's own clock cell.
 vclk clk_source 0 pulse(0 {vdd} 20n 0.5n 0.5n 30.75n 62.5n)
-xclk clk_source 0 0 vccd vccd clk sky130_fd_sc_hd__buf_4
+xclk clk_source 0 0 vccd vccd clk_pin sky130_fd_sc_hd__buf_4
+xclk_in clk_pin 0 0 vccd vccd clk sky130_fd_sc_hd__buf_1
 
 * LOGIC STAND-IN
 * Eight-cycle frames of 500 ns, with edges 0.5 ns after the rising clock edge,
@@ -18,9 +20,9 @@ xclk clk_source 0 0 vccd vccd clk sky130_fd_sc_hd__buf_4
 * only, as the logic parks, so the park's charge follows the code.
 vsample sample_source 0 pulse(0 {vdd} 20.5n 0.1n 0.1n 249.9n 500n)
 vpark park_source 0 pulse({vdd} 0 20.5n 0.1n 0.1n 437.4n 500n)
-xsample sample_source 0 0 vccd vccd sample sky130_fd_sc_hd__buf_2
-xpark park_source 0 0 vccd vccd park sky130_fd_sc_hd__buf_2
-xlow 0 0 0 vccd vccd low sky130_fd_sc_hd__buf_2
+xsample sample_source 0 0 vccd vccd sample sky130_fd_sc_hd__buf_1
+xpark park_source 0 0 vccd vccd park sky130_fd_sc_hd__buf_1
+xlow 0 0 0 vccd vccd low sky130_fd_sc_hd__buf_1
 
 * ANALOG CORE
 xanalog vin vref vcm clk sample park low

@@ -34,8 +34,8 @@ Each note is a design failure met while building the converter, with its cause a
 The stress bench found phase_gen's inner nodes past the rails. Figures are from `signoff sim signoff/coiboot.toml stress --corner CORNER` (phase_gen's own lines of the stress log) and `signoff sim signoff/coiboot.toml phases --corner CORNER`, and the causes from copies of those decks with the inner nodes written out.
 
 - **Floating stack nodes.** An inner node of a series stack that is left floating at a rail is kicked past it when a neighbouring gate switches off. The clk pfet of the comparator clock gate sat at vdda over the cmp_en_b pfet, so each rising clk edge lifted the node between them (0.28 V of forward bias at ss_cold). The park gate's inner node was left at vdda as park rose (0.22 V), the top switch stack's under sample (0.18 V), and the nfet stacks of trk and hold went below ground in the same way. Each stack is now ordered so that every inner node is tied to its output or a rail at each of its edges, the power-up edge included. The park gate is a NOR, an inverter and a NAND, and the comparator clock gate is a pass pfet on cmp_en, which changes only while clk is high.
-- **Kit buffer overshoot.** The kit's buf_2 and buf_4 in coiboot drive nearly bare gates and over- and undershoot the rails by 0.15 to 0.2 V. A 5 x 5 um MIM (about 50 fF) on each of clk, sample, park and cmp_en slows their edges.
-- **Unloaded trk_b.** The sampler no longer uses trk_b, so the output inverter's own coupling lifted it 0.15 V over vdda. It carries a 3 x 3 um MIM.
+- **Kit buffer overshoot.** The kit's buf_2 and buf_4 in coiboot drove nearly bare gates, and their output stage's own gate overlap kicked clk, sample, park and cmp_en 0.15 to 0.2 V past the rails at ss_cold. A 5 x 5 um MIM on each input inside phase_gen first slowed the edges, a load that belonged to the buffering. phase_gen's clock now comes through a buf_1 of its own (xclk_a), sample, park and cmp_en through buf_1, and each route carries 10 fF in coiboot_analog. A hand deck of phase_gen behind the kit cells reads at most 0.046 V past a rail at ss_cold. A cell change alone did not do it: buf_1, buf_4, clkbuf_2, the delay cells and inverter pairs left 0.14 to 0.33 V, because the kick comes from the dead zone of the output stage and not from the edge rate. dlygate4sd3_1 does not simulate at ss (a model parameter error on its long pfet).
+- **trk_b removed.** The sampler no longer used trk_b, which carried a 3 x 3 um MIM against its inverter's own coupling. The port, its two inverters and the MIM are gone from phase_gen, and the port and its spine from the drawn sampler.
 - **Slow delay nodes (open).** The four delay cells' long devices couple their gate swing into the delay node through their channel, which undershoots by about 0.1 V at ss_cold and 0.18 V at ff_hot (pair 1.06 to 1.09 vdda). Current-starved cells with minimum switching devices were not tried.
 
 phase_gen's worst junction went from 0.28 to 0.10 V at ss_cold (0.18 V at ff_hot) and its worst pair from 1.175 to 1.064 vdda at ss_cold. The least phase separation is 1.48 ns at ff_hot. Most of phase_gen's pairs (130 of 143 at ss_cold) stay 20 to 100 mV over vdda, the Miller bumps of plain inverters at these edges.
