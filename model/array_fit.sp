@@ -1,4 +1,4 @@
-coiboot model fit: bit weights, top plate pedestal and drift, array capacitance
+coiboot model fit: bit weights, top plate drift, array capacitance
 
 .include @HEADER@
 .include @NETLIST@
@@ -55,22 +55,15 @@ xcmp top ref vssa out vdda vssa comparator
 
 .control
 set num_threads=1
-save v(top) v(ref) v(vcm) i(vb9)
+save v(top) v(ref) i(vb9)
 tran 0.1n 540n
 let diff = v(top) - v(ref)
 
-* PEDESTALS AND DRIFT
-meas tran top_settled find v(top) at=60n
-meas tran ref_settled find v(ref) at=60n
-meas tran vcm_settled find v(vcm) at=60n
+* DRIFT
 meas tran drift_start find diff at=40n
 meas tran drift_end find diff at=99n
-let top_pedestal = top_settled - vcm_settled
-let ref_pedestal = ref_settled - vcm_settled
 * V/ns
 let top_drift = (drift_end - drift_start) / 59
-echo "top_pedestal = $&top_pedestal"
-echo "ref_pedestal = $&ref_pedestal"
 echo "top_drift = $&top_drift"
 
 * WEIGHTS

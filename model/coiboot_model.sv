@@ -17,11 +17,12 @@ module coiboot_model (
     // FITTED PARAMETERS
     // Defaults are the ideal converter. A fit writes a file of "name value"
     // lines, given as +params=FILE, and +seed=N (N > 0) draws mismatch.
+    // +quiet leaves out the kT/C and comparator noise, for a comparison with a
+    // transient on the transistors, which has neither.
     real weight [0:10];         // top-plate step over bottom-plate step, bits 0 to 9, then the dummy
     real units_weight [0:10];   // unit count of each plate
     real unit_sigma    = 0.0;   // relative sigma of one unit capacitor
-    real top_pedestal  = 0.0;   // top minus vcm as the top switch opens (V)
-    real ref_pedestal  = 0.0;   // the reference array's own (V)
+    real pedestal      = 0.0;   // top minus the reference top once both switches open (V)
     real top_drift     = 0.0;   // top minus reference drift after opening (V/ns)
     real tau_track [0:2];       // tracking lag polynomial in vin (ns, ns/V, ns/V2)
     real array_cap     = 5.6e-12;
@@ -37,6 +38,8 @@ module coiboot_model (
     integer seed = 0;
     integer noise_seed = 1;
     integer draw_seed;
+    real    sample_noise;       // rms of the kT/C draw (V)
+    real    decision_noise;     // rms of the comparator's draw (V)
 
     // SAR LOGIC
     logic       cmp;
@@ -91,8 +94,7 @@ module coiboot_model (
         else if (name == "w9") weight[9] = value;
         else if (name == "wd") weight[10] = value;
         else if (name == "unit_sigma") unit_sigma = value;
-        else if (name == "top_pedestal") top_pedestal = value;
-        else if (name == "ref_pedestal") ref_pedestal = value;
+        else if (name == "pedestal") pedestal = value;
         else if (name == "top_drift") top_drift = value;
         else if (name == "tau0") tau_track[0] = value;
         else if (name == "tau1") tau_track[1] = value;
@@ -129,6 +131,12 @@ module coiboot_model (
         void'($value$plusargs("seed=%d", seed));
         noise_seed = 7919 + seed;
         offset = cmp_offset;
+        sample_noise = $sqrt(2.0 * BOLTZMANN * temperature / array_cap);
+        decision_noise = cmp_noise;
+        if ($test$plusargs("quiet")) begin
+            sample_noise = 0.0;
+            decision_noise = 0.0;
+        end
 
         // Each plate's units are drawn together: the sum of n independent
         // units has a relative sigma of unit_sigma / sqrt(n).
@@ -167,7 +175,7 @@ module coiboot_model (
         lag_ns = tau_track[0] + tau_track[1] * vin + tau_track[2] * vin * vin;
         if ($realtime - changed_at > STILL_NS) slope = 0.0;
         sampled = vin - lag_ns * slope
-                + $sqrt(2.0 * BOLTZMANN * temperature / array_cap) * noise_draw();
+                + sample_noise * noise_draw();
         sampled_at = $realtime;
     end
 
@@ -180,7 +188,7 @@ module coiboot_model (
         for (int bit_index = 0; bit_index < 10; bit_index++)
             sum += weight[bit_index] * ((trial[bit_index] ? vref : 0.0) - sampled);
         sum += weight[10] * (0.0 - sampled);
-        return sum + top_pedestal - ref_pedestal + top_drift * ($realtime - sampled_at);
+        return sum + pedestal + top_drift * ($realtime - sampled_at);
     endfunction
 
     // COMPARATOR
@@ -204,7 +212,7 @@ module coiboot_model (
         end else begin
             fell_at = $realtime;
             if (cmp_en) begin
-                difference = top_over_reference(dac) - offset + cmp_noise * noise_draw();
+                difference = top_over_reference(dac) - offset + decision_noise * noise_draw();
                 decide_ns = resolve_ns + latch_tau_ns * $ln(resolve_mv * 1.0e-3 / ($abs(difference) + 1.0e-12));
                 if (decide_ns < 0.1) decide_ns = 0.1;
                 if (decide_ns < half_period_ns) cmp <= #(decide_ns) (difference > 0.0);

@@ -132,7 +132,7 @@ proc fit::numbers {text name count} {
 proc fit::array_figures {text} {
     variable plates
     set result [dict create]
-    foreach name {top_pedestal ref_pedestal top_drift charge9} {
+    foreach name {top_drift charge9} {
         dict set result $name [spicerun::figure $text $name]
     }
     foreach plate $plates {
@@ -147,6 +147,26 @@ proc fit::array_figures {text} {
     set c9 [expr {abs([dict get $result charge9]) / (0.5 * (1.0 - $w9))}]
     dict set result array_cap [expr {$c9 / $w9}]
     return $result
+}
+
+# Each sample line holds the input, the two phase instants, top minus the
+# reference top, and each plate minus the input, read once the top switches
+# have opened. The top plate's charge is fixed from then on, so the plates'
+# part is taken off by their weights and what is left is the pedestal.
+proc fit::pedestals {text weights count} {
+    set values {}
+    foreach row [numbers $text sample $count] {
+        set errors [lrange $row 5 end]
+        if {[llength $errors] != [llength $weights]} {
+            error [format "fit: sample %.0f holds %d plates, %d expected" [lindex $row 0] [llength $errors] [llength $weights]]
+        }
+        set plates 0.0
+        foreach weight $weights error $errors {
+            set plates [expr {$plates + $weight * $error}]
+        }
+        lappend values [expr {[lindex $row 4] - $plates}]
+    }
+    return $values
 }
 
 # The plates lag vin by tau(vin) dvin/dt. The lag is fitted over one period
@@ -302,7 +322,7 @@ proc fit::model {image arguments record} {
 
 proc fit::parameters {values} {
     set lines {}
-    foreach name {w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 wd unit_sigma top_pedestal ref_pedestal top_drift
+    foreach name {w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 wd unit_sigma pedestal top_drift
             tau0 tau1 tau2 array_cap temperature cmp_offset offset_sigma cmp_noise resolve_ns
             resolve_mv latch_tau_ns aperture_ns} {
         lappend lines [format "%s %.9g" $name [dict get $values $name]]
@@ -329,10 +349,14 @@ proc fit::characterise {} {
     dict set values aperture_ns [aperture $results]
     write [file join $::env(SIGNOFF_DIR) params.txt] [parameters $values]
 
-    foreach name {w9 w8 w0 wd top_pedestal ref_pedestal tau0 tau1 tau2 unit_sigma} {
+    foreach name {w9 w8 w0 wd tau0 tau1 tau2 unit_sigma} {
         puts [format "%s = %.6g" $name [dict get $values $name]]
     }
     puts [format "array_pf = %.4f" [expr {[dict get $values array_cap] * 1e12}]]
+    puts [format "pedestal_mv = %.4f" [expr {[dict get $values pedestal] * 1e3}]]
+    foreach level {low high} value [dict get $values pedestals] {
+        puts [format "pedestal_%s_mv = %.4f" $level [expr {$value * 1e3}]]
+    }
     puts [format "cmp_offset_mv = %.4f" [expr {[dict get $values cmp_offset] * 1e3}]]
     puts [format "offset_sigma_mv = %.4f" [expr {[dict get $values offset_sigma] * 1e3}]]
     puts [format "cmp_noise_mv = %.4f" [expr {[dict get $values cmp_noise] * 1e3}]]
@@ -352,12 +376,27 @@ proc fit::characterise {} {
 
 # BLOCK FITS
 proc fit::blocks {} {
+    variable plates
     set dir $::env(SIGNOFF_DIR)
     set values [dict create temperature [expr {$::env(SIGNOFF_TEMP) + 273.15}]]
 
     # ARRAY
     set text [simulate array [template array_fit.sp {} $::env(SIGNOFF_HEADER)]]
     set values [dict merge $values [array_figures $text]]
+
+    # PEDESTAL
+    # Read on the converter's own analog core, because the two arrays keep
+    # different shares of their switches' charge: the main array's bottoms
+    # hang on the fingers and vin as its top switch opens.
+    set analog [list @ANALOG@ [file join $::root spice coiboot_analog.spice]]
+    set text [simulate sampling [template sampling_fit.sp $analog $::env(SIGNOFF_HEADER)]]
+    set weights {}
+    foreach plate $plates {
+        lappend weights [dict get $values w$plate]
+    }
+    set pedestals [pedestals $text $weights 2]
+    dict set values pedestals $pedestals
+    dict set values pedestal [expr {[tcl::mathop::+ {*}$pedestals] / [llength $pedestals]}]
 
     # SAMPLER
     set text [simulate tracking [template tracking_fit.sp {} $::env(SIGNOFF_HEADER)]]
@@ -379,7 +418,9 @@ proc fit::blocks {} {
 }
 
 # The model on params.txt: its codes for the transistors' inputs, and the
-# spectrum of the nominal case and of each seed.
+# spectrum of the nominal case and of each seed. The transistor run is a
+# noiseless transient, so the model meets it without its noise draws, which
+# would otherwise move codes near a transition either way.
 proc fit::judge {results} {
     variable seeds
     variable samples
@@ -394,7 +435,7 @@ proc fit::judge {results} {
         lappend levels [format %.6f [dict get $result vin]]
     }
     write [file join $dir levels.txt] [join $levels \n]\n
-    set codes [model $image [list +mode=levels +levels=[file join $dir levels.txt] +params=$params] \
+    set codes [model $image [list +mode=levels +levels=[file join $dir levels.txt] +params=$params +quiet] \
         [file join $dir levels_codes.txt]]
     if {[llength $codes] != [llength $results]} {
         error "fit: the model gave [llength $codes] codes for [llength $results] inputs"

@@ -18,10 +18,10 @@ proc write_params {lines} {
     return $path
 }
 
-proc levels {params values} {
+proc levels {params values args} {
     set path [file join $::work levels.txt]
     fit::write $path [join $values \n]\n
-    fit::model $::image [list +mode=levels +levels=$path +params=$params] [file join $::work codes.txt]
+    fit::model $::image [list +mode=levels +levels=$path +params=$params {*}$args] [file join $::work codes.txt]
 }
 
 # IDEAL CONVERTER
@@ -46,9 +46,9 @@ test model-held-lag {a step long before sampling leaves no lag} -body {
     levels $params $values
 } -result {34 170 989}
 
-# A top plate that sits higher reads as a lower input.
+# A top plate that sits higher than the reference top reads as a lower input.
 test model-pedestal-sign {a positive pedestal lowers the code by its size} -body {
-    set params [write_params {top_pedestal 0.0146484375}]
+    set params [write_params {pedestal 0.0146484375}]
     levels $params [format %.9f [expr {512.25 * 1.5 / 1024}]]
 } -result {502}
 
@@ -56,6 +56,24 @@ test model-offset-sign {a positive comparator offset raises the code} -body {
     set params [write_params {cmp_offset 0.0146484375}]
     levels $params [format %.9f [expr {512.25 * 1.5 / 1024}]]
 } -result {522}
+
+# NOISE
+# Comparator noise of 10 mV (about 7 LSB) scatters the codes unless +quiet
+# leaves it out.
+set noisy_values {}
+foreach code {34 170 307 443 580 716 853 989} {
+    lappend noisy_values [format %.9f [expr {($code + 0.5) * 1.5 / 1024}]]
+}
+
+test model-quiet {+quiet leaves out the noise draws} -body {
+    set params [write_params {cmp_noise 0.01 temperature 300 array_cap 1e-15}]
+    levels $params $noisy_values +quiet
+} -result {34 170 307 443 580 716 853 989}
+
+test model-noisy {without +quiet the same noise moves codes} -body {
+    set params [write_params {cmp_noise 0.01 temperature 300 array_cap 1e-15}]
+    expr {[levels $params $noisy_values] ne {34 170 307 443 580 716 853 989}}
+} -result 1
 
 # BAD INPUTS
 test model-unknown-parameter {an unknown parameter name fails} -body {

@@ -67,7 +67,7 @@ test lag-short {a window with too few points fails} -body {
 
 # ARRAY FIGURES
 proc array_text {{skip {}}} {
-    set lines {"top_pedestal = -0.0093" "ref_pedestal = -0.0091" "top_drift = 2e-4" "charge9 = -7.5e-13"}
+    set lines {"top_drift = 2e-4" "charge9 = -7.5e-13"}
     foreach plate {9 8 7 6 5 4 3 2 1 0 d} weight {0.48 0.24 0.12 0.06 0.03 0.015 0.0075 0.00375 0.001875 0.0009375 0.0009375} {
         if {$plate ne $skip} {
             lappend lines "weight_$plate = $weight"
@@ -80,8 +80,8 @@ test array-known {weights, drift per ns and the array capacitance} -body {
     set figures [fit::array_figures [array_text]]
     # C9 = 7.5e-13 / (0.5 * 0.52), C = C9 / 0.48
     list [dict get $figures w8] [near [dict get $figures array_cap] [expr {7.5e-13 / 0.26 / 0.48}] 1e-18] \
-        [near [dict get $figures top_drift] 2e-4 1e-12] [dict get $figures ref_pedestal]
-} -result {0.24 1 1 -0.0091}
+        [near [dict get $figures top_drift] 2e-4 1e-12]
+} -result {0.24 1 1}
 
 test array-missing {a missing weight fails} -body {
     fit::array_figures [array_text 5]
@@ -90,6 +90,34 @@ test array-missing {a missing weight fails} -body {
 test array-garbled {a weight out of range fails} -body {
     fit::array_figures [string map {"weight_7 = 0.12" "weight_7 = -0.12"} [array_text]]
 } -returnCodes error -match glob -result {*plate 7*}
+
+# PEDESTAL
+# Weights of a half, a quarter and a quarter. In the first sample the first
+# plate alone sits 0.4 mV under the input, which pulls top 0.2 mV down, so the
+# pedestal is 0.7 mV; in the second every plate sits 0.2 mV over it, which
+# lifts top 0.2 mV, so the pedestal is -0.3 mV.
+proc sample_text {{second {0.2e-3 0.2e-3 0.2e-3}}} {
+    set lines [list "sample = 1 0.25 458.6 461.0 0.5e-3 -0.4e-3 0.0 0.0"]
+    lappend lines "sample = 2 1.25 833.6 836.0 -0.1e-3 [join $second]"
+    join $lines \n
+}
+
+test pedestals-known {each sample less its plates' share, sign kept} -body {
+    lassign [fit::pedestals [sample_text] {0.5 0.25 0.25} 2] first second
+    list [near $first 0.7e-3 1e-12] [near $second -0.3e-3 1e-12]
+} -result {1 1}
+
+test pedestals-missing {a sample left out fails} -body {
+    fit::pedestals [lindex [split [sample_text] \n] 0] {0.5 0.25 0.25} 2
+} -returnCodes error -match glob -result {*1 lines of sample, 2 expected*}
+
+test pedestals-plates {a sample short of a plate fails} -body {
+    fit::pedestals [sample_text {0.2e-3 0.2e-3}] {0.5 0.25 0.25} 2
+} -returnCodes error -match glob -result {*sample 2 holds 2 plates, 3 expected*}
+
+test pedestals-garbled {a failed measure fails} -body {
+    fit::pedestals [sample_text {0.2e-3 failed 0.2e-3}] {0.5 0.25 0.25} 2
+} -returnCodes error -match glob -result {*garbled*}
 
 # MISMATCH FIGURES
 test unit-sigma-known {relative sigma of unit currents} -body {
