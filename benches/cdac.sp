@@ -63,7 +63,9 @@ xdrvd vssa drv_en park_d bd vref vdda vssa cdac_driver units=1
 
 * ARRAYS
 xdac b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd top vcm trk_e vdda vssa cdac
-xreplica vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa cmp_ref vcm trk_e vdda vssa cdac
+xreplica ref_bottom ref_bottom ref_bottom ref_bottom ref_bottom ref_bottom
++ ref_bottom ref_bottom ref_bottom ref_bottom ref_bottom cmp_ref vcm trk_e vdda vssa cdac
+xrref ref_bottom vssa sky130_fd_pr__res_generic_po w=2 l=1.6
 
 * COMPARATOR
 * Held idle with its clock low, and its output loaded by the logic's input buffer.

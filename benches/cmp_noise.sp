@@ -37,7 +37,9 @@ xcm9 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm10 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 vtrk trk_src 0 {vdd}
 xbt trk_src 0 0 vdda vdda trk_e sky130_fd_sc_hd__buf_2
-xreplica vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa inn vcm trk_e vdda vssa cdac
+xreplica ref_bottom ref_bottom ref_bottom ref_bottom ref_bottom ref_bottom
++ ref_bottom ref_bottom ref_bottom ref_bottom ref_bottom inn vcm trk_e vdda vssa cdac
+xrref ref_bottom vssa sky130_fd_pr__res_generic_po w=2 l=1.6
 vinp inp inn dc 0 ac 1
 
 * CLOCK

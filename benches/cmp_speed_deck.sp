@@ -29,7 +29,9 @@ xcm10 vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * the reference array's top plate with its bottom plates grounded, as in the
 * converter. Both top switches are the array's own.
 xarray bot bot bot bot bot bot bot bot bot bot bot inp vcm trk_e vdda vssa cdac
-xreplica vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa inn vcm trk_e vdda vssa cdac
+xreplica ref_bottom ref_bottom ref_bottom ref_bottom ref_bottom ref_bottom
++ ref_bottom ref_bottom ref_bottom ref_bottom ref_bottom inn vcm trk_e vdda vssa cdac
+xrref ref_bottom vssa sky130_fd_pr__res_generic_po w=2 l=1.6
 
 * Every trial first decides pre, which leaves the latch against the polarity
 * under test, then retracks the top plate and decides dv.

@@ -40,7 +40,9 @@ xdrv1_l in_low drv_en park_low b1_l vref vdda vssa cdac_driver units=2
 xdrv0_l in_low drv_en park_low b0_l vref vdda vssa cdac_driver units=1
 xdrvd_l vssa drv_en park_low bd_l vref vdda vssa cdac_driver units=1
 xdac_l b9_l b8_l b7_l b6_l b5_l b4_l b3_l b2_l b1_l b0_l bd_l top_low vcm_low trk_e vdda vssa cdac
-xreplica_l vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa ref_low vcm_low trk_e vdda vssa cdac
+xreplica_l ref_bottom_l ref_bottom_l ref_bottom_l ref_bottom_l ref_bottom_l ref_bottom_l
++ ref_bottom_l ref_bottom_l ref_bottom_l ref_bottom_l ref_bottom_l ref_low vcm_low trk_e vdda vssa cdac
+xrref_l ref_bottom_l vssa sky130_fd_pr__res_generic_po w=2 l=1.6
 xcvcm1_l vcm_low vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xcvcm2_l vcm_low vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xcvcm3_l vcm_low vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
@@ -65,7 +67,9 @@ xdrv1_h in_low drv_en vssa b1_h vref vdda vssa cdac_driver units=2
 xdrv0_h in_low drv_en vssa b0_h vref vdda vssa cdac_driver units=1
 xdrvd_h vssa drv_en vssa bd_h vref vdda vssa cdac_driver units=1
 xdac_h b9_h b8_h b7_h b6_h b5_h b4_h b3_h b2_h b1_h b0_h bd_h top_high vcm_high trk_e vdda vssa cdac
-xreplica_h vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa ref_high vcm_high trk_e vdda vssa cdac
+xreplica_h ref_bottom_h ref_bottom_h ref_bottom_h ref_bottom_h ref_bottom_h ref_bottom_h
++ ref_bottom_h ref_bottom_h ref_bottom_h ref_bottom_h ref_bottom_h ref_high vcm_high trk_e vdda vssa cdac
+xrref_h ref_bottom_h vssa sky130_fd_pr__res_generic_po w=2 l=1.6
 xcvcm1_h vcm_high vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xcvcm2_h vcm_high vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xcvcm3_h vcm_high vssa sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1

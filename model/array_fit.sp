@@ -50,7 +50,9 @@ vbd bd 0 pwl(0 0.75 500n 0.75 500.2n 1.25)
 * The comparator stays in reset, so its input pair loads both tops as between
 * decisions.
 xarray b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd top vcm trk_e vdda vssa cdac
-xreplica vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa ref vcm trk_e vdda vssa cdac
+xreplica ref_bottom ref_bottom ref_bottom ref_bottom ref_bottom ref_bottom
++ ref_bottom ref_bottom ref_bottom ref_bottom ref_bottom ref vcm trk_e vdda vssa cdac
+xrref ref_bottom vssa sky130_fd_pr__res_generic_po w=2 l=1.6
 xcmp top ref vssa out vdda vssa comparator
 
 .control

@@ -29,9 +29,16 @@ xdrv0 dac0 drv_en park_d b0 vref vdda vssa cdac_driver units=1
 xdrvd vssa drv_en park_d bd vref vdda vssa cdac_driver units=1
 
 * COMPARATOR REFERENCE
-* A second array with its bottom plates grounded gives inn the top plate's own
+* A second array with its bottom plates at vssa gives inn the top plate's own
 * switch charge, leakage and kickback load, so they cancel in the comparison.
-xreplica vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa cmp_ref vcm trk_e vdda vssa cdac
+* Its bottoms return through 38 to 46 ohm of poly over the corners, because the
+* share of the opening charge left on a top plate depends on the path behind its
+* bottoms, and the array's own sit behind the fingers and the source. Grounded,
+* they left top 0.19 to 0.93 mV off cmp_ref, against at most 0.13 mV now. The
+* poly slows the recovery of vcm after a track starts by about 0.06 ns.
+xreplica ref_bottom ref_bottom ref_bottom ref_bottom ref_bottom ref_bottom
++ ref_bottom ref_bottom ref_bottom ref_bottom ref_bottom cmp_ref vcm trk_e vdda vssa cdac
+xrref ref_bottom vssa sky130_fd_pr__res_generic_po w=2 l=1.6
 
 * COMPARATOR
 xcmp top cmp_ref cmp_clk cmp_out vdda vssa comparator
