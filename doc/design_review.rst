@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. Each of them worked concrete cases through it at the worst corner and reported the faults they could show. A second reading of the plan and the specification added the park-and-track case at the end of the table. The table keeps each failing case, its severity, the fix that was taken and the run that covers it. A later review of the first cut added cases Q1 to Q9. Results are from the runs that the README names, with the sampler extracted from its layout.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. Each of them worked concrete cases through it at the worst corner and reported the faults they could show. A second reading of the plan and the specification added the park-and-track case at the end of the table. The table keeps each failing case, its severity, the fix that was taken and the run that covers it. A later review of the first cut added cases Q1 to Q9, and a review of the drawn sampler and the open rows cases Q10 to Q18. Q10 to Q15, the sampler's overstress, boost and park, are still open. Results are from the runs that the README names, with the sampler extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,48 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - not serious
      - The planted fault types the boot capacitor's plate side 1.73 um for 17.3 um, in the schematic and the layout alike.
      - ``[[fault]]`` on spec:ron_ratio in signoff/coiboot.toml. Caught in the whole run of the previous change (ron_ratio 144 at tt). The patch was made again for the current layout script.
+   * - Q10
+     - Stress bench, ff_hot, vin 1.5 V, track start: cbot rises 1.5 V in about 4 ns and pgate, tied to kick by Ckick and lifted only by MNpgdn, lags it by up to 0.48 V, so the p-well sits more than 0.25 V over pgate for 3.4 ns and MPpgup carries 2.30 V for 2.2 ns. At hold (ss_cold) pgate goes 0.456 V over ctop for 0.77 ns.
+     - serious
+     - Open: pgate must follow both plates in both transitions.
+     - ``stress`` rows stress_pairs and stress_forward_bias, pending.
+   * - Q11
+     - ss_cold, trk rising: win falls to -0.30 V through its layout coupling to win_b and kick. In each gap at vin 1.5 V on_g sits 0.35 V over vdda for 4.1 ns, with about 0.1 V of drive on its pull-down.
+     - not serious
+     - Open: shields between those nets in the layout, and a pull-down for on_g with real drive.
+     - ``stress`` rows, pending.
+   * - Q12
+     - ff_hot, hold: ret_p floats (MPret2 cannot pull it below its threshold, MPret1 is off), and after vin steps to 0 it sits at -0.13 to -0.25 V for about 1 us, 2.23 V from its well.
+     - serious
+     - Open: every sampler node driven or tied in every phase.
+     - ``stress`` rows, pending.
+   * - Q13
+     - The stress figures divide by vdda and print no instant or duration, so a 30 ps Miller bump and a 4 ns excursion read alike, and pending called nanosecond events sub-ns.
+     - serious
+     - Open: the bench is to print the worst pair's and junction's device, terminals, instant and time above the bound, and the worst pair in volts. Pending now gives the events found by this review.
+     - ``stress``, pending.
+   * - Q14
+     - The boot capacitor's ceiling, 600 um2, sat below its own charge-sharing floor for the drawn boosted node's 170 fF of load, so sampler_boost_high could not be met.
+     - serious
+     - Open: the ceiling is now 1000 um2 in the architecture.
+     - ``sampler`` rows sampler_boost_high and sampler_boost_flat, pending.
+   * - Q15
+     - Parking at vref swings the plates by up to 1.45 V at track start after a full-scale step, and tracking_top misses at ss_cold.
+     - not serious
+     - Open: parking at midscale, judged on tracking_top and stress_forward_bias.
+     - ``tracking`` row tracking_top, pending.
+   * - Q16
+     - A clean-clone CI run took 42 to 55 minutes and 253 to 327 CPU-minutes on 8 cores, and with six other simulations on the machine sfdr, ramp, dc8 and power passed their time limits. The eight DC inputs ran on the transistors twice a corner, and the ramp's segments and the model's decks ran beside signoff's own jobs.
+     - serious
+     - One MIM instance a plate, the codes straight from the logic's bridge, device bypass and KLU in the converter decks, comparator trials with steps of up to 0.1 ns between edges. The eight DC inputs run once a corner, in the model bench, whose transistor run the locked rows read. A bench runs no more decks at once than nproc gives it, one under signoff, and CI runs the configurations one after the other.
+     - The wall and CPU time that ``.ci/run`` prints (CI_FIGURE_HERE), and the run costs in the design notes.
+   * - Q17
+     - No mismatch, eight DC inputs: the converter read -0.125, +0.125 and -0.625 LSB on average at tt, ss_cold and ff_hot, because the reference array, with its bottoms grounded outright, kept a different share of the top switches' charge (top minus cmp_ref +0.24, -0.19 and +0.92 mV).
+     - serious
+     - The reference array's bottoms return to vssa through 40 ohm of res_generic_po, as the main array's sit behind the fingers and the source. It costs tracking_top 4 uV at ss_cold.
+     - ``model`` rows converter_offset (mean error within 0.25 LSB) and dc_accuracy: OFFSET_FIGURE_HERE.
+   * - Q18
+     - On sixteen DC levels that no bench uses, the model read one code high on six of them at tt, because its array deck gave both tops the same pedestal.
+     - not serious
+     - A deck on coiboot_analog reads the pedestal between the two tops as the converter samples, and the model meets the transistors without its noise draws.
+     - ``model`` rows model_agreement and model_bias (mean difference within 0.25 LSB): BIAS_FIGURE_HERE.

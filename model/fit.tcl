@@ -370,7 +370,9 @@ proc fit::characterise {} {
     }
     set summary [conversions::summary $results 8]
     puts [format "transistor_max_error_lsb = %.3f" [dict get $summary max_error_lsb]]
-    puts [format "transistor_mean_error_lsb = %.3f" [dict get $summary mean_error_lsb]]
+    # rounded first, so that a mean of a few 1e-16 prints as 0.000, not -0.000
+    set mean [expr {round([dict get $summary mean_error_lsb] * 1000.0) / 1000.0}]
+    puts [format "transistor_mean_error_lsb = %.3f" $mean]
     return $results
 }
 

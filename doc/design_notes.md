@@ -199,6 +199,9 @@ The crossings are `--corner ss_cold --at temp=110` and `--corner ff_hot --at vdd
 - **dc8 at ff_hot missed with the first version of the new switch.** With both halves driven straight from trk_e and its inverter, as before, `signoff sim signoff/coiboot.toml dc8 --corner ff_hot` read 2.37 LSB, every code 1.0 to 1.2 LSB lower than the first cut, which reads 1.17 LSB in the same working tree. In a hand deck of the first conversion, top stood 2.27 mV above the reference array's top just before the fingers opened, against 0.64 mV with the first cut. The pfet, now ten times its old gate area, opened last, and trk_e fell in about 0.5 ns under twice its old load. The charge that the last device to open leaves on top divides differently in the two arrays, because this array's bottoms reach vin through the fingers and 50 ohm while the reference array's bottoms are grounded.
 - **Fix.** The pfet now opens one inverter ahead of the nfet, so its charge returns to vcm through the nfet, and the nfet's gate falls in about 0.1 ns through a 12 um pull-down. The same hand deck then reads 0.69 mV. With 2 um it read 1.14 mV, with 6 um 0.84 mV, and with 0.5 um at L 0.5 4.98 mV. dc8 then reads 1.23 LSB at ff_hot and 0.70 LSB at tt, the figure that the design notes record for the first cut at tt.
 
+- **The reference array kept a different share of the opening charge (mended).** The converter still read -0.125, +0.125 and -0.625 LSB on average over the eight DC inputs at tt, ss_cold and ff_hot (worst 0.633, 0.633 and 1.167 LSB). Probes of top minus cmp_ref showed that the whole offset is set within 1 ns of the two top switches opening: +0.24, -0.19 and +0.92 mV, equal to the offset fitted over the trials to within 0.01 mV. The fingers, the p-well, the drivers and the leakage at 110 C add at most 0.02 mV later in the conversion, and the comparator's threshold as loaded stays within 0.1 mV. The main array's bottoms reach ground through the fingers and the 50 ohm source while the channel still conducts, the reference array's were grounded outright, so the two tops kept different shares of the switch charge. The reference array's bottoms now return to vssa through a res_generic_po of w 2 and l 1.6 (41, 46 and 38 ohm at tt, ss_cold and ff_hot), a value taken from a sweep in which the three corners land within 0.02 mV of each other. Top then sits 0.09 to 0.13 mV under cmp_ref at every corner and input, and the model bench's transistor run reads every one of the eight codes as an ideal quantizer would (mean 0.000 LSB, worst 0.367 LSB) at all three corners.
+- **Cost of the resistor.** It slows the recovery of vcm after a track starts by about 0.06 ns, which costs tracking_top 4 uV at ss_cold (0.627 to 0.631 mV, `signoff sim signoff/coiboot.toml tracking --corner ss_cold`). A wider top switch (lvt W 66 or 72) gained 0.4 uV back and was not kept. A bypass across the resistor while sample is high removed the cost with an ideal switch, but sample leads trk_e by only 0.24 to 0.32 ns, so a transistor bypass was still on as the switches opened and put the offset back to 0.61 mV at ff_hot. 20 ohm halves the tracking cost but spreads the offset from -0.16 to +0.13 mV over the corners.
+
 ### Stress at ss_cold
 
 - `signoff sim signoff/coiboot.toml stress --corner ss_cold` reads top_vcm_closed_v 0.406 V (0.60 V with the first cut), but at 22.3 ns, when the top switch first closes after power-up and top starts from its operating point 0.40 V below vcm. The same deck with one more measure from 100 ns reads 0.279 V, at 1.16 us, the park after the first conversion.
@@ -308,38 +311,41 @@ From the bottom up, the rows are the fingers and the boost, return and discharge
 
 ## Real-number model
 
-coiboot_model wraps the unchanged coiboot_sar in a real-valued converter. The sampler holds vin at the instant the top switch opens, aperture_ns after the rising edge that drops sample, less its tracking lag tau(vin) times the input's slope, plus a kT/C draw. Each trial sets the top plate to the sum over the plates of weight times (plate level minus the sample), plus the top switch's pedestal and drift, against the reference array's own pedestal. The comparator adds its offset and a fresh Gaussian noise draw each decision, and its decision time grows as the log of one over the overdrive. A decision not made by the next rising edge leaves cmp as it was. A seed above 0 draws every plate's weight from the unit sigma (scaled by one over the root of its unit count) and one offset from the 40-seed sigma.
+coiboot_model wraps the unchanged coiboot_sar in a real-valued converter. The sampler holds vin at the instant the top switch opens, aperture_ns after the rising edge that drops sample, less its tracking lag tau(vin) times the input's slope, plus a kT/C draw. Each trial sets the top plate against the reference top to the sum over the plates of weight times (plate level minus the sample), plus the pedestal that the two tops keep as their switches open and the drift between them. The comparator adds its offset and a fresh Gaussian noise draw each decision, and its decision time grows as the log of one over the overdrive. A decision not made by the next rising edge leaves cmp as it was. A seed above 0 draws every plate's weight from the unit sigma (scaled by one over the root of its unit count) and one offset from the 40-seed sigma.
+
+The model meets the transistors with its kT/C and comparator noise left out (`+quiet`), because a transient on the transistors has neither. With the noise in, a level within a fraction of an LSB of a transition reads one code either way, which hides a bias of a few tenths of an LSB and can fake one.
 
 The bench `model` fits these from the blocks at the corner that signoff gives, all in its own run folder:
 
 | parameter | deck | how |
 |---|---|---|
-| w9 to w0, wd, pedestals, drift, array capacitance | `model/array_fit.sp` | cdac with the converter's reference array, vcm plates and comparator; each plate stepped by 0.5 V with the top floating, the step on top over the plate's step |
+| w9 to w0, wd, drift, array capacitance | `model/array_fit.sp` | cdac with the converter's reference array, vcm plates and comparator; each plate stepped by 0.5 V with the top floating, the step on top over the plate's step |
+| pedestal | `model/sampling_fit.sp` | coiboot_analog with the logic's requests from kit buffers, parked as after reset, then a held 0.25 V and 1.25 V sampled as the logic does; top minus the reference top midway between trk_e and trk falling, less each plate's weight times its distance from vin; the mean of the two |
 | tau0, tau1, tau2 | `model/tracking_fit.sp` | sampler, cdac, drivers and phase_gen with sample held high and a 468.75 kHz full-scale tone; the plates' lag behind the source fitted to tau(vin) dvin/dt by least squares over one period |
 | cmp_offset, resolve_ns, latch_tau_ns | `benches/cmp_speed_deck.sp` | the cmp_speed search with no mismatch at 0.7 mV and 7 mV of overdrive; the time constant is their difference over ln 10 |
 | cmp_noise | `benches/cmp_noise.sp` | the .noise estimate, so it is an estimate and says so |
 | unit_sigma, offset_sigma | `model/mismatch_fit.sp` | kit mismatch on: 200 unit MIMs read by an AC current, and 40 comparators on a 2 mV staircase about vcm (the bin's 2 mV squared over 12 is taken off the variance) |
-| aperture_ns, and the codes to agree with | `benches/dc8.sp` | the eight DC inputs on the transistors, the extracted sampler included |
+| aperture_ns, and the codes to agree with | `benches/dc8.sp` | the eight DC inputs on the transistors, the extracted sampler included; the sampling instant is trk_e's falling edge read from their waveform |
 
-The fit at each corner (`signoff sim signoff/coiboot.toml model`, this tree) gives:
+The fit at each corner (`signoff sim signoff/coiboot.toml model --corner CORNER`, this tree, with the reference array's 40 ohm) gives:
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | w9 | 0.4793 | 0.4815 | 0.4766 |
 | w0 | 0.000939 | 0.000943 | 0.000935 |
-| array with top parasitic (pF) | 6.23 | 7.61 | 4.99 |
-| pedestal, both arrays (mV) | -9.27 | -5.64 | -14.17 |
+| array with top parasitic (pF) | 6.19 | 7.67 | 4.96 |
+| pedestal, top minus reference top (mV) | -0.105 | -0.089 | -0.093 |
 | tau0 (ns) | 0.475 | 0.606 | 0.389 |
 | tau1 (ps/V), tau2 (ps/V2) | -4.6, -2.1 | -24.5, 13.9 | 8.4, -8.8 |
 | unit sigma (%) | 0.293 | 0.277 | 0.311 |
-| offset, no mismatch (mV) | 0.040 | 0.041 | 0.064 |
+| offset, no mismatch (mV) | 0.017 | 0.026 | 0.023 |
 | offset sigma, 40 comparators (mV) | 3.76 | 3.50 | 3.91 |
 | noise, .noise estimate (mV rms) | 0.231 | 0.189 | 0.306 |
-| decision time at 0.7 mV (ns) | 3.99 | 6.94 | 2.58 |
-| regeneration time constant (ns) | 0.074 | 0.102 | 0.009 |
-| sampling instant after the edge (ns) | 1.75 | 2.76 | 1.75 |
-| SNDR, nominal (dB) | 59.93 | 59.77 | 59.14 |
-| SNDR, worst of 10 seeds (dB) | 59.44 (seed 7) | 59.91 (seed 10) | 58.69 (seed 7) |
+| decision time at 0.7 mV (ns) | 3.97 | 6.94 | 2.57 |
+| regeneration time constant (ns) | 0.070 | 0.102 | 0.008 |
+| sampling instant after the edge (ns) | 1.75 | 1.76 | 1.75 |
+| SNDR, nominal (dB) | 59.78 | 60.09 | 59.22 |
+| SNDR, worst of 10 seeds (dB) | 59.47 (seed 7) | 59.78 (seed 5) | 58.81 (seed 9) |
 
 The weights sum to 0.959 at tt, so the top plate's parasitic takes 4.1 % of every step. The drift between the two arrays is under 1 uV over a conversion at every corner. At ff_hot the decision time moves by only 21 ps between 0.7 and 7 mV of overdrive, so the fitted time constant is small, and every decision of a near-Nyquist record is made well inside its half cycle at every corner.
 
@@ -350,7 +356,7 @@ The budget in the architecture adds quantization 0.42 mV, comparator noise 0.25 
 - Quantization is the real staircase of a 1024-code record, so the ideal model gives 60.82 dB at -1 dBFS, not the 60.96 dB of the formula.
 - Noise is the fitted .noise estimate (0.19 to 0.31 mV over the corners), a transient-free number because ngspice's devices are silent in transient.
 - Distortion comes from the tracking lag alone. The sampler's own charge injection and the boosted gate's residual vin dependence are not in the model, because the fingers open after the top switch and their charge does not reach the top plate. The sfdr bench on the transistors (70.7 dB at ss_cold) is the figure for them, and its harmonics sit at about 0.15 mV, above the 0.12 mV of the budget.
-- The pedestal is the same on both arrays and cancels, and the drift with the arrays at the same level is below a microvolt. The top switch's leakage at the ends of the top plate's range is judged by its own row (top_switch_leak), not by the model.
+- The pedestal moves every code alike, so it costs no SNDR. The drift with the arrays at the same level is below a microvolt. The top switch's leakage at the ends of the top plate's range is judged by its own row (top_switch_leak), not by the model.
 - The comparator's offset moves every code alike and costs no SNDR at -1 dBFS until it clips, which is why the record is at -1 dBFS.
 
 ### Long records
@@ -364,12 +370,36 @@ The budget in the architecture adds quantization 0.42 mV, comparator noise 0.25 
 
 Both records are above the 55 dB of the model's SNDR row and neither misses a code. The nominal DNL is what the comparator's 0.23 mV of noise leaves on a record of 64 conversions a code.
 
+### Agreement with the transistors
+
+On sixteen DC levels that no bench uses (0.0437 + 0.0929 k V), the model fitted at tt read one code high on six and never low. The array deck stepped both arrays from ideal sources, so it gave both tops the same pedestal (-9.27 mV at tt) and the model took their difference as zero. In the converter the main array's bottoms hang on the fingers and the 50 ohm source as its top switch opens, while the reference array's sat at vssa, so the two arrays kept different shares of the switches' charge. `model/sampling_fit.sp` now reads that difference on coiboot_analog itself. With the reference array's bottoms still grounded it read 0.262, -0.187 and 0.880 mV at tt, ss_cold and ff_hot (0.18, -0.13 and 0.60 LSB), and the converter's offset over the 24 levels of dc8 and the sixteen lay between -0.19 and -0.13 LSB at tt, 0.13 and 0.17 at ss_cold and -0.71 and -0.67 at ff_hot, where the model with the pedestal gave -0.16, 0.16 and -0.58.
+
+Mean model code minus transistor code, in LSB, on that circuit (every differing code one code off, except the one noted):
+
+| run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| before, eight inputs | +0.250 | -0.125 | +0.750 |
+| before, sixteen levels | +0.375 | 0.000 | +0.875 (one level 2 codes off) |
+| pedestal, noise kept, eight inputs | +0.125 | +0.250 | +0.375 |
+| pedestal, `+quiet`, eight inputs | +0.125 | 0.000 | +0.125 |
+| pedestal, `+quiet`, sixteen levels | +0.063 | 0.000 | +0.125 |
+
+The sixteen levels at ss_cold and ff_hot ran before phase_gen's inputs were driven by buf_1 cells. At tt they ran on both, with the same transistor codes.
+
+With the reference array's 40 ohm (Capacitor array, second cut, Converter offset) the same deck reads -0.105, -0.089 and -0.093 mV, and the model bench gives code_diff_lsb 0 and code_mean_diff_lsb 0.000 at every corner (`signoff sim signoff/coiboot.toml model --corner CORNER`). The sixteen levels were not run again on that circuit.
+
+Before the resistor, the model still read about 0.1 LSB high at ff_hot. A converter run of two conversions at ff_hot showed top minus the reference top at each decision within 0.02 mV of the fitted pedestal, and one decision taken at -0.01 mV resolved as top high, where the comparator fit put the threshold at +0.064 mV. That remainder is the comparator's threshold in the converter, about 0.1 mV below the cmp_speed search, which is near the solver's own scatter (the pedestal reads 0.05 mV lower with device bypass on, and differs by up to 0.03 mV from sample to sample).
+
+The sampling instant was checked on the pedestal deck with 1 mV/ns ramps of both signs through 0.75 V. The top plate's charge holds the plates' level of 0.04, 0.27 and 0.00 ns before trk_e falls at tt, ss_cold and ff_hot, which with the plates' lag puts the sampled source 0.51, 0.86 and 0.39 ns ahead of trk_e. The top switch opens a little after trk_e, and the top plate lags vcm by its switch's resistance times the array (about 0.23 ns at tt), which tau does not hold. Both move only where a moving input is read, so neither the held levels nor the SNDR change. aperture_ns stays trk_e's falling edge from the dc8 waveform, a timing that no code enters. That waveform is written on a 1 ns grid, so it reads 1.75 ns at tt where a measure on the pedestal deck gives 1.94 ns.
+
 ### Failures met
 
 - **Icarus and strings.** Icarus 13 stops with "%cmp/u operand width mismatch" when a `case` switches on a `string`, both in the bench's mode and in the parameter reader. Both compare in turn with `==`.
 - **A held level kept its step's slope.** The lag term used the slope of the last change of vin, so for the eight DC levels the step at the start of the record (0.05 V in 1 ns) stayed on as 0.05 V/ns and put the first code 16 LSB low (18 against 33 on the transistors). A vin that has not moved for 5 ns is now taken as still.
 - **The drift scaled twice.** The array deck prints the drift in V/ns and the fit multiplied it by 1e-9 again. The drift is below a microvolt over a conversion at every corner, so no figure moved.
 - **Paths in d_cosim.** ngspice lowers the case of a model's string arguments, so the logic's image is linked into the run folder and named relative to it. The ramp's segments first missed this. In a clean clone under a path with capitals, Icarus could not open the logic in any segment, and one of them hung in d_cosim's start-up until it was stopped. Both benches now use one helper for the link.
+- **A bench judged by a model changed under it.** A model bench at ff_hot stopped with "unknown parameter top_pedestal", because the model's source was edited while the bench ran its fits. The bench compiles the model only when it judges, so baselines run from a copy of the tree.
+- **Device bypass in the pedestal deck.** With `.option bypass=1`, as in the converter decks, the pedestal read 0.214 mV at tt against 0.261 mV without it, while the converter's offset at tt then asked for 0.22 to 0.31 mV. The pedestal deck runs without bypass, for 12 to 13 s a corner.
 
 ## SAR logic
 
@@ -391,3 +421,32 @@ The stock final report keeps only the worst slack over both corners, so a post-r
 - **The sfdr stand-in parked for two cycles** and left the lower plates low. It now parks in the last cycle only and leaves each frame's own ideal code on the plates before it, so the park's charge follows the code. On the first cut's circuit the figure at tt moved from 69.4 to 69.33 dB with this change (`signoff sim signoff/coiboot.toml sfdr --corner tt` on a copy of the first cut with the new stand-in).
 - **Ramp time step.** Without a TMAX, ngspice capped the ramp's internal step at its 1 ns print step. With `.tran 1n 32.5u 0 5n` the ramp at tt gives the same 0.749 LSB over 32 conversions on the first cut's circuit, in 22 minutes of wall time on a partly loaded machine, where the first whole run recorded 36 CPU-minutes without it (`signoff sim signoff/coiboot.toml ramp --corner tt`). The other converter decks keep their print step as the internal cap.
 - **The ramp in four segments.** In the first whole run with the model, the ramp at tt took 28 CPU-minutes on one core and set the wall time of CI. `benches/ramp.tcl` now runs the same deck as four 8.5 us segments side by side, each from reset with the input that the whole ramp has 8, 16 or 24 us later, and judges the first eight conversions of each. Every conversion ends parked, so a segment's first conversion starts from the same state as any other, after a longer park. The 32 codes are the same as the single run's, and max_error_lsb is 0.700 LSB in both (`signoff sim signoff/coiboot.toml ramp --corner tt`, 8.5 minutes of wall time and 32 CPU-minutes with the whole run of CI beside it).
+
+## Run time
+
+A converter run spends its time at the clock edges. On the model bench's deck of the eight DC inputs at tt, stopped at 1.5 us with `rusage all` after `run`, a third of the accepted time points fall within 2 ns after a rising clock edge, where the logic's outputs, the kit cells and the drivers switch, and a sixth at the falling edge, where the comparator decides. Between edges ngspice takes about one point a nanosecond, and those points converge in one or two iterations. About two thirds of the analysis was device load, so the levers were fewer devices and cheaper evaluations rather than fewer points.
+
+Each step below was run on that deck, one after the other on a machine shared with other work, so the seconds carry some scatter. The steps that the times alone could not settle were also run side by side with the step before them.
+
+| deck | analysis (s) | time points (rejected) | iterations | equations |
+|---|---|---|---|---|
+| as it was, a kit MIM a unit | 122.2 | 10,305 (2,436) | 35,735 | 3,532 |
+| one MIM a plate | 85.8 | 10,312 (2,445) | 36,123 | 3,532 |
+| codes and valid from the logic's bridge, without kit cells | 62.0 | 10,315 (2,437) | 35,825 | 2,938 |
+| device bypass | 34.5 | 10,327 (2,451) | 35,690 | 2,938 |
+| KLU | 24.9 | 10,312 (2,440) | 35,635 | 2,938 |
+
+- **One MIM a plate.** Side by side, the deck with a MIM a unit took 97.8 s and the one with a MIM a plate 70.4 s. `xschem/cdac_gen.tcl` now types one instance a plate, with m and mult set to its units. The kit scales its mismatch sigma by the subcircuit's mult, not by m: forty draws of one 1.5 x 1.5 um instance with m = 512 scattered by 0.29 %, a single unit's sigma, and with mult = 512 beside it by 0.013 %, which is the sigma of the sum of 512 units. The model's unit-capacitor fit keeps its 200 single units.
+- **Codes from the bridge.** The codes and valid drive no analog block, but each carried a kit buf_2 in coiboot and a buf_1 load in the benches, 23 cells and a fifth of the deck's devices. They now leave the d_cosim bridge as they are.
+- **Device bypass.** `.option bypass=1` keeps a device's last evaluation while its terminals move less than the tolerances. The eight codes are the same (0.633 LSB worst, -0.125 LSB mean at tt on the circuit of that day), and sfdr read 73.00 dB at tt with it, and 70.65 dB at ss_cold with it and KLU, against 73.01 and 70.67 dB before. The model's pedestal deck is the one deck that reads tens of microvolts, and runs without it.
+- **KLU.** Side by side on the whole 8.45 us, KLU took 171 s against 220 s with the same eight codes. `.noise` runs keep the default solver, because KLU breaks it.
+- **Not kept.** A TMAX of 5 ns took 9 % of the points away, all of them idle ones, and no time (37.2 s against 34.5 s). Gear integration took a third more points and ran 21 % longer.
+
+Together these took the eight DC inputs at tt from about 20 CPU-minutes on a loaded machine to 3 minutes, so they run on the transistors once a corner, inside the model bench, and the dc8 bench is gone. Two more block decks were cut the same way:
+
+- **Comparator trials.** Each cmp_speed trial was capped at a 20 ps step over its 59 ns. With steps of up to 0.1 ns between edges, one search at tt took 10.5 s against 25.0 s, with the offset 44.5 uV against 44.2 uV and the decision times within 10 ps. The 40 seeds, the systematic offset and the model's comparator fits all use it.
+- **The flow** takes the cores that nproc gives it, one under signoff, instead of two.
+
+A bench runs no more decks at once than nproc gives it. signoff sets OMP_NUM_THREADS to 1 for each of its runs, so under signoff the ramp's four segments and the model bench's decks run one after the other. Run alone under `taskset -c 0,1` on an otherwise idle machine, with `signoff sim signoff/coiboot.toml BENCH --corner tt`, the ramp took 11.7 minutes of wall time and 11.3 CPU-minutes, its four segments one after the other at about 3 minutes each (0.536 LSB), and the model bench 5.6 minutes and 5.5 CPU-minutes, of which the transistor run took 2.8 minutes, the 40 comparators and 200 units of the mismatch fit 1.6 minutes and every other fit and the model's own records under a minute together. Both stay under a third of their 60-minute limits on one core.
+
+CI_COSTS_HERE
