@@ -87,7 +87,9 @@ proc bisection {tag steps pre vhalf} {
 }
 
 # Both polarities get their own search, because the preset decision leaves
-# a history (kickback, latch state) that shifts the threshold slightly.
+# a history (kickback, latch state) that shifts the threshold slightly. The
+# preset is given as large as the search range, so that every offset that
+# the search can find is also preset against in both signs.
 proc control_script {vhalf range steps window window_steps overdrive preset} {
     set pre_low [expr {-$preset}]
     set lines [list \
@@ -208,7 +210,7 @@ if {[info script] eq $::argv0} {
         @HEADER@ $::env(SIGNOFF_HEADER) \
         @NETLIST@ $::env(SIGNOFF_NETLIST) \
         @CELLS@ [stdcell_netlist] \
-        @CONTROL@ [control_script $vhalf 0.03 $steps 0.002 $window_steps $overdrive 0.01]]]
+        @CONTROL@ [control_script $vhalf 0.03 $steps 0.002 $window_steps $overdrive 0.03]]]
     set deck_file [file join $::env(SIGNOFF_DIR) cmp_speed.sp]
     set channel [open $deck_file w]
     puts -nonewline $channel $deck

@@ -224,7 +224,7 @@ proc fit::comparator_speed {overdrive} {
     set vhalf [expr {$::env(SIGNOFF_VDD) / 2.0}]
     set name [format cmp_speed_%.0fuv [expr {$overdrive * 1e6}]]
     set deck [template ../benches/cmp_speed_deck.sp \
-        [list @CONTROL@ [control_script $vhalf 0.03 12 0.002 8 $overdrive 0.01]] $::env(SIGNOFF_HEADER)]
+        [list @CONTROL@ [control_script $vhalf 0.03 12 0.002 8 $overdrive 0.03]] $::env(SIGNOFF_HEADER)]
     return [resolve_figures [simulate $name $deck] 12 8 $vhalf $overdrive]
 }
 

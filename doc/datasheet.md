@@ -9,8 +9,8 @@ coiboot is a 10-bit, 1 MS/s successive-approximation ADC for on-die voltage and 
       ├─ finger 8 ─ b8 ─┤256C├──┤                     │ ┌►│ + SR latch│         │ SystemVerilog│─► valid
       │   ...                   │                     │ │ └─────▲─────┘         │             │
       ├─ finger 0 ─ b0 ─┤ 1C ├──┤   reference array ──┼─┘ cmp_ref │ cmp_clk     └──────┬──────┘
-      └─ finger d ─ bd ─┤ 1C ├──┘   (bottoms at vssa, │           │                    │ sample, park,
-         ▲            ▲ b9..bd       own top switch)  │      ┌────┴─────┐              │ cmp_en, dac[9:0]
+      └─ finger d ─ bd ─┤ 1C ├──┘   (40 ohm from the  │           │                    │ sample, park,
+         ▲            ▲ b9..bd       bottoms to vssa) │      ┌────┴─────┐              │ cmp_en, dac[9:0]
   sampler: boosted    cdac_driver x11                 │      │ phase_gen│◄── clk ──────┘
   gate, switched      (vref / vssa / off,             │      └──────────┘
   p-well              slow park to vref)  trk, hold, drv_en, park_d, trk_e
@@ -61,35 +61,48 @@ Reset and en low hold the converter in the s = 15 state, so the boot capacitor c
 
 ## Performance
 
-Each figure is the worst over the corners that its row names. "Extracted" means the sampler extracted from its layout with the other blocks as schematics, "schematic" that every block is a schematic, and "model" that it comes from coiboot_model fitted at that corner. Runs are named by their command. Those dated 25 December 2026 ran on this tree; those dated 24 December ran on the same circuits before the model and the logic bench were added.
+Each figure is the worst over the corners that its row names. "Extracted" means the sampler extracted from its layout with the other blocks as schematics, "schematic" that every block is a schematic, and "model" that it comes from coiboot_model fitted at that corner. The figures come from the clean-clone CI run of commit b52b3c0 on 25 December 2026 (`signoff run signoff/coiboot.toml`), except the two comparator rows over 40 seeds, which come from `signoff sim signoff/coiboot.toml cmp_speed --corner ss_cold --samples 40` on this tree.
 
-| row | figure | limit | worst corner | from | run |
-|---|---|---|---|---|---|
-| Ron ratio, 0.05 to 1.45 V | 1.045 (1.030 tt, 1.022 ff_hot) | at most 1.3, stretch 1.15 | ss_cold | extracted | `signoff sim signoff/coiboot.toml ron`, 25 Dec |
-| SFDR, 468.75 kHz full scale | 70.67 dB (73.01 tt, 75.18 ff_hot) | at least 66 dB | ss_cold | extracted | `signoff sim signoff/coiboot.toml sfdr`, 25 Dec |
-| slow ramp at typical, worst error over 32 conversions | 0.700 LSB | at most 1 LSB | tt | extracted | `signoff sim ... ramp --corner tt`, 25 Dec |
-| eight DC inputs converted | 8 of 8 | 8 | every corner | extracted | `signoff sim ... dc8 --corner CORNER`, 24 Dec |
-| eight DC inputs, worst error | 1.167 LSB | at most 2 LSB | ff_hot | extracted | `signoff sim ... dc8 --corner CORNER`, 24 Dec |
-| decision time, 0.7 mV beyond offset, 40 seeds | 7.34 ns | at most 20 ns | ss_cold | schematic | `signoff sim ... cmp_speed --corner ss_cold`, 24 Dec |
-| comparator noise, .noise estimate | 0.306 mV rms (0.231 tt, 0.189 ss_cold) | at most 0.6 mV | ff_hot | schematic | `signoff sim ... cmp_noise --corner CORNER`, 24 Dec |
-| power, vdda and vref, logic excluded | 29.18 uW | at most 250 uW | tt | extracted | `signoff sim ... power --corner tt`, 25 Dec |
-| SNDR near Nyquist, -1 dBFS, worst of nominal and 10 seeds | 58.69 dB (59.44 tt, 59.77 ss_cold) | at least 55 dB, stretch 58 dB | ff_hot | model | `signoff sim signoff/coiboot.toml model`, 25 Dec |
-| model against transistor codes, eight DC inputs | 1 LSB | at most 1 LSB | every corner | model and extracted | `signoff sim signoff/coiboot.toml model`, 25 Dec |
-| logic bench failures | 0 of 3092 conversions | 0 | once | logic | `signoff sim signoff/coiboot.toml logic`, 25 Dec |
-| unknown outputs after reset | 0 | 0 | once | logic | `signoff sim signoff/coiboot.toml logic`, 25 Dec |
-| routing and antenna violations | 0 | 0 | once | flow | `signoff sim signoff/coiboot.toml flow`, 25 Dec |
-| setup and hold slack, slow (ss 1.40 V 100 C), 5 % derate | 1.111 ns, 1.114 ns | at least 0 | slow | flow | `signoff sim signoff/coiboot.toml flow`, 25 Dec |
-| setup and hold slack, fast (ff 1.95 V -40 C), 5 % derate | 4.032 ns, 0.291 ns | at least 0 | fast | flow | `signoff sim signoff/coiboot.toml flow`, 25 Dec |
+| row | figure | limit | worst corner | from |
+|---|---|---|---|---|
+| Ron ratio, 0.05 to 1.45 V | 1.045 (1.030 tt, 1.022 ff_hot) | at most 1.3, stretch 1.15 | ss_cold | extracted |
+| SFDR, 468.75 kHz full scale | 70.63 dB (72.87 tt, 74.91 ff_hot) | at least 66 dB | ss_cold | extracted |
+| slow ramp at typical, worst error over 32 conversions | 0.536 LSB | at most 1 LSB | tt | extracted |
+| eight DC inputs converted | 8 of 8 | 8 | every corner | extracted |
+| eight DC inputs, worst error | 0.367 LSB | at most 2 LSB | every corner | extracted |
+| eight DC inputs, mean signed error | 0.000 LSB | within 0.25 LSB | every corner | extracted |
+| decision time, 0.7 mV beyond offset, 40 seeds | 7.32 ns | at most 20 ns | ss_cold | schematic |
+| comparator noise, .noise estimate | 0.306 mV rms (0.231 tt, 0.189 ss_cold) | at most 0.6 mV | ff_hot | schematic |
+| power, vdda and vref, logic excluded | 29.09 uW | at most 250 uW | tt | extracted |
+| SNDR near Nyquist, -1 dBFS, worst of nominal and 10 seeds | 58.81 dB (59.47 tt, 59.78 ss_cold) | at least 55 dB, stretch 58 dB | ff_hot | model |
+| model against transistor codes, eight DC inputs, worst and mean | 0 LSB, 0.000 LSB | at most 1 LSB, within 0.25 LSB | every corner | model and extracted |
+| logic bench failures | 0 of 3092 conversions | 0 | once | logic |
+| unknown outputs after reset | 0 | 0 | once | logic |
+| routing and antenna violations | 0 | 0 | once | flow |
+| setup and hold slack, slow (ss 1.40 V 100 C), 5 % derate | 1.111 ns, 1.114 ns | at least 0 | slow | flow |
+| setup and hold slack, fast (ff 1.95 V -40 C), 5 % derate | 4.032 ns, 0.291 ns | at least 0 | fast | flow |
 
-The design's own rows, from the budgets of the architecture, are in the README with their figures. Four of them are not met: the top plate's settling against vcm at its source (0.625 mV against 0.37 mV at ss_cold), the worst terminal pair of any device (1.189 vdda at ss_cold), forward bias in the sampler's latch (0.481 V at ff_hot, under 1 ns) and the boost at vin 1.45 V (0.877 vdda against 0.9 at ff_hot). `signoff/pending` gives the cause of each.
+The eight DC inputs, 0.05 + 0.2 k V, run on the transistors in the model bench, once a corner. The design's own rows, from the budgets of the architecture, are in the README with their figures. Four of them are not met: the top plate's settling against vcm at its source (0.631 mV against 0.37 mV at ss_cold), the worst terminal pair of any device (1.189 vdda at ss_cold), forward bias in the sampler's latch (0.481 V at ff_hot, for several nanoseconds) and the boost at vin 1.45 V (0.877 vdda against 0.9 at ff_hot). `signoff/pending` gives the cause of each.
+
+## Offset
+
+The converter has no trim. With no mismatch, each of the eight DC inputs converts to its ideal code at tt, ss_cold and ff_hot, so the mean signed error is 0.000 LSB and the worst 0.367 LSB, which is the quantization of those inputs. The model's fit at each corner gives what is left at the comparator's inputs:
+
+| corner | top minus reference top after the switches open | comparator threshold as loaded |
+|---|---|---|
+| tt | -0.105 mV | +0.017 mV |
+| ss_cold | -0.089 mV | +0.026 mV |
+| ff_hot | -0.093 mV | +0.023 mV |
+
+Both terms read as an input about 0.12 mV (0.08 LSB) higher than it is, at every corner. The reference array's bottoms return to vssa through 40 ohm, which matches the path behind the main array's bottoms as the top switches open. With them grounded outright the converter read -0.125, +0.125 and -0.625 LSB on average at the three corners. With mismatch, the comparator's own offset dominates.
 
 ## Comparator offset
 
-The offset is untrimmed. With no mismatch and the inputs loaded as in the converter it is 0.04 to 0.06 mV (0.064 mV at ff_hot, `signoff sim ... cmp_offset`, 24 Dec). Over 40 mismatch seeds its sigma is 3.06 mV at ss_cold (`cmp_speed`, 24 Dec), about 2.1 LSB, so a part's codes can sit several LSB off the ideal transfer. The model's own 40 comparators, drawn by the kit's mismatch in one run, give 3.50, 3.76 and 3.91 mV at ss_cold, tt and ff_hot, and each of its ten seeds draws its offset from that sigma.
+The offset is untrimmed. With no mismatch and the inputs loaded as in the converter it is 0.017 to 0.026 mV (row cmp_offset_systematic). Over 40 mismatch seeds its sigma is 3.40 mV at ss_cold (`cmp_speed`), about 2.3 LSB, so a part's codes can sit several LSB off the ideal transfer. The model's own 40 comparators, drawn by the kit's mismatch in one run, give 3.50, 3.76 and 3.91 mV at ss_cold, tt and ff_hot, and each of its ten seeds draws its offset from that sigma.
 
 ## Power
 
-At tt, over eight conversions at 1 MS/s (`signoff sim ... power --corner tt`, 25 Dec), vdda draws 13.67 uW (comparator, sampler, drivers, phase generator) and vref 15.51 uW (the array's search and its park), 29.18 uW in all. The logic's vccd is not counted.
+At tt, over eight conversions at 1 MS/s (the clean-clone CI run of b52b3c0), vdda draws 13.58 uW (comparator, sampler, drivers, phase generator) and vref 15.51 uW (the array's search and its park), 29.09 uW in all. The logic's vccd is not counted.
 
 ## Curves
 
@@ -105,7 +118,7 @@ The model's spectrum at -1 dBFS near Nyquist, 16384 codes of the nominal convert
 
 ![model spectrum](model_spectrum.png)
 
-The model's DNL and INL from a ramp of 65536 conversions, 64 a code on average, with seed 7's capacitor mismatch and offset at tt (`make model-records`). The nominal converter, with the comparator's noise but no mismatch, gives 0.161 LSB of DNL and 0.185 LSB of INL over the same ramp, which is what noise alone leaves on a record of this length.
+The model's DNL and INL from a ramp of 65536 conversions, 64 a code on average, with seed 7's capacitor mismatch and offset at tt (`make model-records`). The nominal converter, with the comparator's noise but no mismatch, gives 0.203 LSB of DNL and 0.193 LSB of INL over the same ramp, which is what noise alone leaves on a record of this length. The curves were made on this tree on 25 December 2026.
 
 ![model DNL and INL](model_linearity.png)
 

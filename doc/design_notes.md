@@ -361,12 +361,12 @@ The budget in the architecture adds quantization 0.42 mV, comparator noise 0.25 
 
 ### Long records
 
-`make model-records` fits the model at tt and runs two records from its parameters with `model/long.tcl`: a 16384-code sine at -1 dBFS and 7663 cycles (the 1024-code record's relative frequency), and a 65536-conversion ramp from -0.01 to 1.51 V, 64 conversions a code, whose histogram gives DNL and INL over every code with the end codes left out. Results of the run of 25 December 2026 on this tree:
+`make model-records` fits the model at tt and runs two records from its parameters with `model/long.tcl`: a 16384-code sine at -1 dBFS and 7663 cycles (the 1024-code record's relative frequency), and a 65536-conversion ramp from -0.01 to 1.51 V, 64 conversions a code, whose histogram gives DNL and INL over every code with the end codes left out. Results of the run of 25 December 2026 on this tree, with the reference array's 40 ohm:
 
 | record | SNDR (dB) | SFDR (dB) | DNL max (LSB) | INL max (LSB) | missing codes |
 |---|---|---|---|---|---|
-| nominal | 59.65 | 84.40 | 0.161 | 0.185 | 0 |
-| seed 7 (worst of the ten at tt) | 59.66 | 81.48 | 0.314 | 0.211 | 0 |
+| nominal | 59.70 | 84.95 | 0.203 | 0.193 | 0 |
+| seed 7 (worst of the ten at tt) | 59.64 | 81.54 | 0.235 | 0.211 | 0 |
 
 Both records are above the 55 dB of the model's SNDR row and neither misses a code. The nominal DNL is what the comparator's 0.23 mV of noise leaves on a record of 64 conversions a code.
 
@@ -449,4 +449,30 @@ Together these took the eight DC inputs at tt from about 20 CPU-minutes on a loa
 
 A bench runs no more decks at once than nproc gives it. signoff sets OMP_NUM_THREADS to 1 for each of its runs, so under signoff the ramp's four segments and the model bench's decks run one after the other. Run alone under `taskset -c 0,1` on an otherwise idle machine, with `signoff sim signoff/coiboot.toml BENCH --corner tt`, the ramp took 11.7 minutes of wall time and 11.3 CPU-minutes, its four segments one after the other at about 3 minutes each (0.536 LSB), and the model bench 5.6 minutes and 5.5 CPU-minutes, of which the transistor run took 2.8 minutes, the 40 comparators and 200 units of the mismatch fit 1.6 minutes and every other fit and the model's own records under a minute together. Both stay under a third of their 60-minute limits on one core.
 
-CI_COSTS_HERE
+### Cost of a CI run
+
+The clean-clone `.ci/run` of b52b3c0 took 22 minutes and 94 CPU-minutes on 8 cores. Each run's time below is from its folder's first and last files, one core a run, with the machine full for the first 10 minutes:
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model, eight transistor conversions and fits | 386 s | 384 s | 358 s |
+| model again under fault_model_sndr | 330 s | 327 s | 359 s |
+| ramp, four segments one after the other | 662 s | | |
+| sfdr | 287 s | 267 s | 273 s |
+| power | 209 s | | |
+| stress | 167 s | 167 s | 165 s |
+| cmp_speed, 40 seeds | | 403 s in all | |
+| cdac | 86 s | 87 s | 79 s |
+| tracking | 51 s | 63 s | 54 s |
+| sampler | 40 s | 39 s | 34 s |
+| phases | 34 s | 29 s | 27 s |
+| ron, and again under ron_boot_cap | 13 s, 13 s | 13 s, 12 s | 13 s, 13 s |
+| cmp_offset | 9 s | 10 s | 9 s |
+| top_leak, at 1.6 and 1.98 V | 5 s, 5 s | 6 s, 5 s | 5 s, 6 s |
+| cmp_noise | 2 s | 1 s | 2 s |
+| flow, once | 91 s | | |
+| logic, and again under fault_logic | 6 s, 7 s | | |
+
+The specification rows took 76 CPU-minutes and the planted faults 18. The ramp started first and ran for 11 minutes on its own core, so it set the wall time of the rows. The fault's copy ran the model bench two corners at a time, so that fault took 11.5 minutes. signoff/sampler.toml took under a minute.
+
+- **A comparator seed outgrew its preset.** In that run seed 10 of the 40 at ss_cold gave no value: its offset is 10.3 mV, and the search preset the latch against the polarity under test with only 10 mV, so the falling search never started from a high output and its decision time could not be measured. With one MIM a plate the kit's mismatch draws fall on the comparator's devices in another order, so the 40 fixed seeds are new draws. The preset is now 30 mV, the width of the search itself, in the bench and in the model's comparator fit. Seed 10 then gives 10.28 mV and 6.62 ns, and the 40 seeds give a decision time of 7.32 ns at worst and an offset sigma of 3.40 mV (`signoff sim signoff/coiboot.toml cmp_speed --corner ss_cold --samples 40`, 7.8 CPU-minutes), against 7.34 ns and 3.06 mV on the earlier draws.
