@@ -420,7 +420,7 @@ The stock final report keeps only the worst slack over both corners, so a post-r
 - **Noise with inn on the decoupled vcm.** The cmp_noise bench now takes inn from the reference array with its switch closed, and prints the integration point (latch outputs, tail current) that it linearises. A point outside its bounds prints no figure. The estimate is 0.231, 0.189 and 0.306 mV rms at tt, ss_cold and ff_hot (`signoff sim signoff/coiboot.toml cmp_noise --corner CORNER`), tail currents 152, 47 and 369 uA.
 - **The sfdr stand-in parked for two cycles** and left the lower plates low. It now parks in the last cycle only and leaves each frame's own ideal code on the plates before it, so the park's charge follows the code. On the first cut's circuit the figure at tt moved from 69.4 to 69.33 dB with this change (`signoff sim signoff/coiboot.toml sfdr --corner tt` on a copy of the first cut with the new stand-in).
 - **Ramp time step.** Without a TMAX, ngspice capped the ramp's internal step at its 1 ns print step. With `.tran 1n 32.5u 0 5n` the ramp at tt gives the same 0.749 LSB over 32 conversions on the first cut's circuit, in 22 minutes of wall time on a partly loaded machine, where the first whole run recorded 36 CPU-minutes without it (`signoff sim signoff/coiboot.toml ramp --corner tt`). The other converter decks keep their print step as the internal cap.
-- **The ramp in four segments.** In the first whole run with the model, the ramp at tt took 28 CPU-minutes on one core and set the wall time of CI. `benches/ramp.tcl` now runs the same deck as four 8.5 us segments side by side, each from reset with the input that the whole ramp has 8, 16 or 24 us later, and judges the first eight conversions of each. Every conversion ends parked, so a segment's first conversion starts from the same state as any other, after a longer park. The 32 codes are the same as the single run's, and max_error_lsb is 0.700 LSB in both (`signoff sim signoff/coiboot.toml ramp --corner tt`, 8.5 minutes of wall time and 32 CPU-minutes with the whole run of CI beside it).
+- **The ramp in four segments.** In the first whole run with the model, the ramp at tt took 28 CPU-minutes on one core and set the wall time of CI. `benches/ramp.tcl` now runs the same deck as four 8.5 us segments side by side, each from reset with the input that the whole ramp has 8, 16 or 24 us later, and judges the first eight conversions of each. Every conversion ends parked, so a segment's first conversion starts from the same state as any other, after a longer park. The 32 codes are the same as the single run's, and max_error_lsb is 0.700 LSB in both (`signoff sim signoff/coiboot.toml ramp --corner tt`, 8.5 minutes of wall time and 32 CPU-minutes with the whole run of CI beside it). Side by side, the segments added runs beyond the cores that signoff had given out, so they now run only as many at once as nproc allows, one under signoff (Run time).
 
 ## Run time
 
