@@ -151,14 +151,14 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - A clean-clone CI run took 42 to 55 minutes and 253 to 327 CPU-minutes on 8 cores, and with six other simulations on the machine sfdr, ramp, dc8 and power passed their time limits. The eight DC inputs ran on the transistors twice a corner, and the ramp's segments and the model's decks ran beside signoff's own jobs.
      - serious
      - One MIM instance a plate, the codes straight from the logic's bridge, device bypass and KLU in the converter decks, comparator trials with steps of up to 0.1 ns between edges. The eight DC inputs run once a corner, in the model bench, whose transistor run the locked rows read. A bench runs no more decks at once than nproc gives it, one under signoff, and CI runs the configurations one after the other.
-     - The wall and CPU time that ``.ci/run`` prints (22 minutes and 94 CPU-minutes on a clean clone of b52b3c0), and the run costs in the design notes.
+     - The wall and CPU time that ``.ci/run`` prints (23 minutes and 97 CPU-minutes on a clean clone of a9c3433), and the run costs in the design notes.
    * - Q17
      - No mismatch, eight DC inputs: the converter read -0.125, +0.125 and -0.625 LSB on average at tt, ss_cold and ff_hot, because the reference array, with its bottoms grounded outright, kept a different share of the top switches' charge (top minus cmp_ref +0.24, -0.19 and +0.92 mV).
      - serious
      - The reference array's bottoms return to vssa through 40 ohm of res_generic_po, as the main array's sit behind the fingers and the source. It costs tracking_top 4 uV at ss_cold.
-     - ``model`` rows converter_offset (mean error within 0.25 LSB) and dc_accuracy: mean 0.000 LSB and worst 0.367 LSB at tt, ss_cold and ff_hot, every code the ideal one (clean-clone CI run of b52b3c0).
+     - ``model`` rows converter_offset (mean error within 0.25 LSB) and dc_accuracy: mean 0.000 LSB and worst 0.367 LSB at tt, ss_cold and ff_hot, every code the ideal one (clean-clone CI run of a9c3433).
    * - Q18
      - On sixteen DC levels that no bench uses, the model read one code high on six of them at tt, because its array deck gave both tops the same pedestal.
      - not serious
      - A deck on coiboot_analog reads the pedestal between the two tops as the converter samples, and the model meets the transistors without its noise draws.
-     - ``model`` rows model_agreement and model_bias (mean difference within 0.25 LSB): 0 LSB and 0.000 LSB at every corner (clean-clone CI run of b52b3c0).
+     - ``model`` rows model_agreement and model_bias (mean difference within 0.25 LSB): 0 LSB and 0.000 LSB at every corner (clean-clone CI run of a9c3433).

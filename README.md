@@ -20,7 +20,7 @@ coiboot is a 10-bit, 1 MS/s successive-approximation ADC hard IP on SKY130 for o
 
 The sampler is drawn in Magic and every converter bench simulates its extracted netlist. The other blocks are simulated as schematics, and the logic runs in Icarus through d_cosim. A real-number model, fitted from block simulations at each corner, gives the converter's SNDR. The datasheet is `doc/datasheet.md`. `signoff run signoff/sampler.toml` gives SIGNOFF PASS (DRC, LVS in netgen, extraction, and the Ron ratio on the extracted sampler at all three corners). `signoff run signoff/coiboot.toml` is SIGNOFF OPEN: every row that is not met, and every part not built yet, is listed in `signoff/pending`.
 
-Figures are the worst over the corners that each row names (tt 1.8 V 27 C, ss_cold 1.6 V -20 C, ff_hot 1.98 V 110 C). They come from the clean-clone `.ci/run` of commit b52b3c0 (25 December 2026), one run for each bench and corner. cmp_resolve and cmp_offset_sigma come from `signoff sim signoff/coiboot.toml cmp_speed --corner ss_cold --samples 40` on this tree, because in that CI run seed 10, whose offset is 10.3 mV, outgrew the comparator search's 10 mV preset and gave no value; the preset is now as wide as the search (design notes, Run time). "extracted" means the sampler extracted from its layout with the other blocks on the schematic.
+Figures are the worst over the corners that each row names (tt 1.8 V 27 C, ss_cold 1.6 V -20 C, ff_hot 1.98 V 110 C). They come from the clean-clone `.ci/run` of commit a9c3433 (25 December 2026), one run for each bench and corner. "extracted" means the sampler extracted from its layout with the other blocks on the schematic.
 
 | row | figure | limit | worst corner | from | status |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Figures are the worst over the corners that each row names (tt 1.8 V 27 C, ss_co
 | cmp_resolve, 40 seeds | 7.32 ns | at most 20 ns | ss_cold | schematic | met |
 | cmp_noise, .noise estimate | 0.306 mV rms | at most 0.6 mV | ff_hot | schematic | met |
 | power | 29.1 uW | at most 250 uW | tt | extracted | met |
-| model_sndr, -1 dBFS near Nyquist, worst of nominal and 10 seeds | 58.81 dB (59.47 at tt, 59.78 at ss_cold) | at least 55 dB (58 stretch) | ff_hot | model | met, stretch met |
+| model_sndr, -1 dBFS near Nyquist, worst of nominal and 10 seeds | 58.81 dB (59.47 at tt, 59.79 at ss_cold) | at least 55 dB (58 stretch) | ff_hot | model | met, stretch met |
 | model_agreement, eight DC inputs | 0 LSB | at most 1 LSB | every corner | model | met |
 | logic_bench | 0 failures in 3092 conversions | 0 | once | logic | met |
 | logic_reset | 0 unknown outputs | 0 | once | logic | met |
@@ -66,12 +66,12 @@ The project's own rows, from the budgets of the architecture:
 | msb_trial_settle, to 1/4 LSB | 12.1 ns | at most 24 ns | ss_cold | met |
 | park_bump | 0.281 V | at most 0.4 V | ss_cold | met |
 | phase_separation | 1.48 ns | at least 1 ns | ff_hot | met |
-| cmp_offset_systematic, no mismatch, loaded as in the converter | 0.026 mV | within 0.73 mV | ss_cold | met |
+| cmp_offset_systematic, no mismatch, loaded as in the converter | 0.023 mV | within 0.73 mV | ff_hot | met |
 | cmp_offset_sigma, untrimmed, 40 seeds | 3.40 mV | at most 5 mV | ss_cold | met |
 
 "Out of reach" marks a row that analysis and three recorded attempts in `doc/design_notes.md` show cannot be met within the architecture. The four planted faults are caught: a boot capacitor typed ten times too small in schematic and layout (ron_ratio 194.5 at ff_hot), a b9 finger wired to the b8 plate in the layout (LVS), the b8 plate of the cdac typed with 248 units for 256 (model SNDR 39.79 dB at ff_hot on the refitted model) and the MSB trial typed one place too far in the logic (84837 logic bench failures). The open rows and their causes are in `signoff/pending`, the failures met on the way and the attempts on the open rows in `doc/design_notes.md`, and the design review with the run that covers each case in `doc/design_review.rst`. Outside CI, `doc/crossings.md` holds each block's shortest bench at the crossings of the ranges, and `doc/sfdr_reltol.md` the sfdr figure at reltol 1e-5, both on earlier states of the design.
 
-`.ci/run` prints its wall time and the CPU time of all that it ran. On a clean clone of b52b3c0 it took 22 minutes and 94 CPU-minutes on 8 cores, against 30 minutes and 150 CPU-minutes. The ramp, 11 minutes on one core, sets the wall time of the specification rows, and the model bench refitted at three corners under its fault, 11.5 minutes, that of the planted faults. The design notes (Run time) give each bench's cost at each corner and the changes that took the previous run's 42 to 55 minutes and 253 to 327 CPU-minutes down.
+`.ci/run` prints its wall time and the CPU time of all that it ran. On a clean clone of a9c3433 it took 23 minutes and 97 CPU-minutes on 8 cores, against 30 minutes and 150 CPU-minutes, and ended with exit 0. An earlier clean-clone run, of b52b3c0, took 22 minutes and 94 CPU-minutes but lost one of the 40 comparator seeds to a preset narrower than its offset (design notes, Run time). The ramp, 11 minutes on one core, sets the wall time of the specification rows, and the model bench refitted at three corners under its fault, 11.4 minutes, that of the planted faults. The design notes (Run time) give each bench's cost at each corner and the changes that took the previous run's 42 to 55 minutes and 253 to 327 CPU-minutes down.
 
 ![the drawn sampler](doc/sampler_layout.png)
 

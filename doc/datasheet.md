@@ -61,7 +61,7 @@ Reset and en low hold the converter in the s = 15 state, so the boot capacitor c
 
 ## Performance
 
-Each figure is the worst over the corners that its row names. "Extracted" means the sampler extracted from its layout with the other blocks as schematics, "schematic" that every block is a schematic, and "model" that it comes from coiboot_model fitted at that corner. The figures come from the clean-clone CI run of commit b52b3c0 on 25 December 2026 (`signoff run signoff/coiboot.toml`), except the two comparator rows over 40 seeds, which come from `signoff sim signoff/coiboot.toml cmp_speed --corner ss_cold --samples 40` on this tree.
+Each figure is the worst over the corners that its row names. "Extracted" means the sampler extracted from its layout with the other blocks as schematics, "schematic" that every block is a schematic, and "model" that it comes from coiboot_model fitted at that corner. The figures come from the clean-clone CI run of commit a9c3433 on 25 December 2026 (`signoff run signoff/coiboot.toml`).
 
 | row | figure | limit | worst corner | from |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ Each figure is the worst over the corners that its row names. "Extracted" means 
 | decision time, 0.7 mV beyond offset, 40 seeds | 7.32 ns | at most 20 ns | ss_cold | schematic |
 | comparator noise, .noise estimate | 0.306 mV rms (0.231 tt, 0.189 ss_cold) | at most 0.6 mV | ff_hot | schematic |
 | power, vdda and vref, logic excluded | 29.09 uW | at most 250 uW | tt | extracted |
-| SNDR near Nyquist, -1 dBFS, worst of nominal and 10 seeds | 58.81 dB (59.47 tt, 59.78 ss_cold) | at least 55 dB, stretch 58 dB | ff_hot | model |
+| SNDR near Nyquist, -1 dBFS, worst of nominal and 10 seeds | 58.81 dB (59.47 tt, 59.79 ss_cold) | at least 55 dB, stretch 58 dB | ff_hot | model |
 | model against transistor codes, eight DC inputs, worst and mean | 0 LSB, 0.000 LSB | at most 1 LSB, within 0.25 LSB | every corner | model and extracted |
 | logic bench failures | 0 of 3092 conversions | 0 | once | logic |
 | unknown outputs after reset | 0 | 0 | once | logic |
@@ -91,18 +91,18 @@ The converter has no trim. With no mismatch, each of the eight DC inputs convert
 | corner | top minus reference top after the switches open | comparator threshold as loaded |
 |---|---|---|
 | tt | -0.105 mV | +0.017 mV |
-| ss_cold | -0.089 mV | +0.026 mV |
+| ss_cold | -0.089 mV | +0.021 mV |
 | ff_hot | -0.093 mV | +0.023 mV |
 
 Both terms read as an input about 0.12 mV (0.08 LSB) higher than it is, at every corner. The reference array's bottoms return to vssa through 40 ohm, which matches the path behind the main array's bottoms as the top switches open. With them grounded outright the converter read -0.125, +0.125 and -0.625 LSB on average at the three corners. With mismatch, the comparator's own offset dominates.
 
 ## Comparator offset
 
-The offset is untrimmed. With no mismatch and the inputs loaded as in the converter it is 0.017 to 0.026 mV (row cmp_offset_systematic). Over 40 mismatch seeds its sigma is 3.40 mV at ss_cold (`cmp_speed`), about 2.3 LSB, so a part's codes can sit several LSB off the ideal transfer. The model's own 40 comparators, drawn by the kit's mismatch in one run, give 3.50, 3.76 and 3.91 mV at ss_cold, tt and ff_hot, and each of its ten seeds draws its offset from that sigma.
+The offset is untrimmed. With no mismatch and the inputs loaded as in the converter it is 0.017 to 0.023 mV (row cmp_offset_systematic). Over 40 mismatch seeds its sigma is 3.40 mV at ss_cold (`cmp_speed`), about 2.3 LSB, so a part's codes can sit several LSB off the ideal transfer. The model's own 40 comparators, drawn by the kit's mismatch in one run, give 3.50, 3.76 and 3.91 mV at ss_cold, tt and ff_hot, and each of its ten seeds draws its offset from that sigma.
 
 ## Power
 
-At tt, over eight conversions at 1 MS/s (the clean-clone CI run of b52b3c0), vdda draws 13.58 uW (comparator, sampler, drivers, phase generator) and vref 15.51 uW (the array's search and its park), 29.09 uW in all. The logic's vccd is not counted.
+At tt, over eight conversions at 1 MS/s (the clean-clone CI run of a9c3433), vdda draws 13.58 uW (comparator, sampler, drivers, phase generator) and vref 15.51 uW (the array's search and its park), 29.09 uW in all. The logic's vccd is not counted.
 
 ## Curves
 

@@ -327,7 +327,7 @@ The bench `model` fits these from the blocks at the corner that signoff gives, a
 | unit_sigma, offset_sigma | `model/mismatch_fit.sp` | kit mismatch on: 200 unit MIMs read by an AC current, and 40 comparators on a 2 mV staircase about vcm (the bin's 2 mV squared over 12 is taken off the variance) |
 | aperture_ns, and the codes to agree with | `benches/dc8.sp` | the eight DC inputs on the transistors, the extracted sampler included; the sampling instant is trk_e's falling edge read from their waveform |
 
-The fit at each corner (`signoff sim signoff/coiboot.toml model --corner CORNER`, this tree, with the reference array's 40 ohm) gives:
+The fit at each corner (the model bench in the clean-clone CI run of a9c3433, with the reference array's 40 ohm) gives:
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -338,14 +338,14 @@ The fit at each corner (`signoff sim signoff/coiboot.toml model --corner CORNER`
 | tau0 (ns) | 0.475 | 0.606 | 0.389 |
 | tau1 (ps/V), tau2 (ps/V2) | -4.6, -2.1 | -24.5, 13.9 | 8.4, -8.8 |
 | unit sigma (%) | 0.293 | 0.277 | 0.311 |
-| offset, no mismatch (mV) | 0.017 | 0.026 | 0.023 |
+| offset, no mismatch (mV) | 0.017 | 0.021 | 0.023 |
 | offset sigma, 40 comparators (mV) | 3.76 | 3.50 | 3.91 |
 | noise, .noise estimate (mV rms) | 0.231 | 0.189 | 0.306 |
 | decision time at 0.7 mV (ns) | 3.97 | 6.94 | 2.57 |
-| regeneration time constant (ns) | 0.070 | 0.102 | 0.008 |
+| regeneration time constant (ns) | 0.070 | 0.101 | 0.008 |
 | sampling instant after the edge (ns) | 1.75 | 1.76 | 1.75 |
-| SNDR, nominal (dB) | 59.78 | 60.09 | 59.22 |
-| SNDR, worst of 10 seeds (dB) | 59.47 (seed 7) | 59.78 (seed 5) | 58.81 (seed 9) |
+| SNDR, nominal (dB) | 59.78 | 60.11 | 59.22 |
+| SNDR, worst of 10 seeds (dB) | 59.47 (seed 7) | 59.79 (seed 5) | 58.81 (seed 9) |
 
 The weights sum to 0.959 at tt, so the top plate's parasitic takes 4.1 % of every step. The drift between the two arrays is under 1 uV over a conversion at every corner. At ff_hot the decision time moves by only 21 ps between 0.7 and 7 mV of overdrive, so the fitted time constant is small, and every decision of a near-Nyquist record is made well inside its half cycle at every corner.
 
@@ -451,28 +451,28 @@ A bench runs no more decks at once than nproc gives it. signoff sets OMP_NUM_THR
 
 ### Cost of a CI run
 
-The clean-clone `.ci/run` of b52b3c0 took 22 minutes and 94 CPU-minutes on 8 cores. Each run's time below is from its folder's first and last files, one core a run, with the machine full for the first 10 minutes:
+The clean-clone `.ci/run` of a9c3433 took 23 minutes and 97 CPU-minutes on 8 cores. Each run's time below is from its folder's first and last files, one core a run, with the machine full for the first 10 minutes:
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model, eight transistor conversions and fits | 386 s | 384 s | 358 s |
-| model again under fault_model_sndr | 330 s | 327 s | 359 s |
-| ramp, four segments one after the other | 662 s | | |
-| sfdr | 287 s | 267 s | 273 s |
-| power | 209 s | | |
-| stress | 167 s | 167 s | 165 s |
-| cmp_speed, 40 seeds | | 403 s in all | |
-| cdac | 86 s | 87 s | 79 s |
-| tracking | 51 s | 63 s | 54 s |
-| sampler | 40 s | 39 s | 34 s |
-| phases | 34 s | 29 s | 27 s |
-| ron, and again under ron_boot_cap | 13 s, 13 s | 13 s, 12 s | 13 s, 13 s |
-| cmp_offset | 9 s | 10 s | 9 s |
-| top_leak, at 1.6 and 1.98 V | 5 s, 5 s | 6 s, 5 s | 5 s, 6 s |
-| cmp_noise | 2 s | 1 s | 2 s |
-| flow, once | 91 s | | |
-| logic, and again under fault_logic | 6 s, 7 s | | |
+| model, eight transistor conversions and fits | 400 s | 379 s | 384 s |
+| model again under fault_model_sndr | 347 s | 346 s | 334 s |
+| ramp, four segments one after the other | 683 s | | |
+| sfdr | 315 s | 311 s | 309 s |
+| power | 236 s | | |
+| stress | 159 s | 155 s | 161 s |
+| cmp_speed, 40 seeds | | 394 s in all | |
+| cdac | 73 s | 73 s | 64 s |
+| tracking | 58 s | 58 s | 47 s |
+| sampler | 42 s | 46 s | 41 s |
+| phases | 30 s | 31 s | 33 s |
+| ron, and again under ron_boot_cap | 15 s, 12 s | 13 s, 12 s | 14 s, 12 s |
+| cmp_offset | 12 s | 11 s | 11 s |
+| top_leak, at 1.6 and 1.98 V | 4 s, 4 s | 5 s, 5 s | 4 s, 3 s |
+| cmp_noise | 1 s | 2 s | 1 s |
+| flow, once | 86 s | | |
+| logic, and again under fault_logic | 5 s, 7 s | | |
 
-The specification rows took 76 CPU-minutes and the planted faults 18. The ramp started first and ran for 11 minutes on its own core, so it set the wall time of the rows. The fault's copy ran the model bench two corners at a time, so that fault took 11.5 minutes. signoff/sampler.toml took under a minute.
+The specification rows took 78 CPU-minutes and the planted faults 18. The ramp started first and ran for 11 minutes on its own core, so it set the wall time of the rows. The fault's copy ran the model bench two corners at a time, so that fault took 11.4 minutes. signoff/sampler.toml took under a minute.
 
-- **A comparator seed outgrew its preset.** In that run seed 10 of the 40 at ss_cold gave no value: its offset is 10.3 mV, and the search preset the latch against the polarity under test with only 10 mV, so the falling search never started from a high output and its decision time could not be measured. With one MIM a plate the kit's mismatch draws fall on the comparator's devices in another order, so the 40 fixed seeds are new draws. The preset is now 30 mV, the width of the search itself, in the bench and in the model's comparator fit. Seed 10 then gives 10.28 mV and 6.62 ns, and the 40 seeds give a decision time of 7.32 ns at worst and an offset sigma of 3.40 mV (`signoff sim signoff/coiboot.toml cmp_speed --corner ss_cold --samples 40`, 7.8 CPU-minutes), against 7.34 ns and 3.06 mV on the earlier draws.
+- **A comparator seed outgrew its preset.** In the clean-clone run before it, of b52b3c0 (22 minutes, 94 CPU-minutes), seed 10 of the 40 at ss_cold gave no value: its offset is 10.3 mV, and the search preset the latch against the polarity under test with only 10 mV, so the falling search never started from a high output and its decision time could not be measured. With one MIM a plate the kit's mismatch draws fall on the comparator's devices in another order, so the 40 fixed seeds are new draws. The preset is now 30 mV, the width of the search itself, in the bench and in the model's comparator fit. Seed 10 then gives 10.28 mV and 6.62 ns, and the 40 seeds give a decision time of 7.32 ns at worst and an offset sigma of 3.40 mV (`signoff sim signoff/coiboot.toml cmp_speed --corner ss_cold --samples 40`, 7.8 CPU-minutes), against 7.34 ns and 3.06 mV on the earlier draws.
