@@ -40,6 +40,10 @@ rin vin_source vin 50
 * comparator is held in reset as it is before its first decision.
 xanalog vin vref vcm clk sample park 0 vccd 0 0 0 0 0 0 0 0 0 cmp_out vdda 0 coiboot_analog
 
+* NEXT STAGE
+* the logic's input cell, as in coiboot
+xbcmp cmp_out 0 0 vccd vccd cmp_out_l sky130_fd_sc_hd__buf_2
+
 .control
 set num_threads=1
 save v(vdda) v(vin_source) v(xanalog.trk_e) v(xanalog.trk) v(xanalog.top) v(xanalog.cmp_ref)

@@ -20,7 +20,7 @@ coiboot is a 10-bit, 1 MS/s successive-approximation ADC hard IP on SKY130 for o
 
 The sampler is drawn in Magic and every converter bench simulates its extracted netlist. The other blocks are simulated as schematics, and the logic runs in Icarus through d_cosim. A real-number model, fitted from block simulations at each corner, gives the converter's SNDR. The datasheet is `doc/datasheet.md`. `signoff run signoff/sampler.toml` gives SIGNOFF PASS (DRC, LVS in netgen, extraction, and the Ron ratio on the extracted sampler at all three corners). `signoff run signoff/coiboot.toml` is SIGNOFF OPEN: every row that is not met, and every part not built yet, is listed in `signoff/pending`.
 
-Figures are the worst over the corners that each row names (tt 1.8 V 27 C, ss_cold 1.6 V -20 C, ff_hot 1.98 V 110 C). They come from the clean-clone `.ci/run` of commit a9c3433 (25 December 2026), one run for each bench and corner. "extracted" means the sampler extracted from its layout with the other blocks on the schematic.
+Figures are the worst over the corners that each row names (tt 1.8 V 27 C, ss_cold 1.6 V -20 C, ff_hot 1.98 V 110 C). They come from the clean-clone `.ci/run` of commit a9c3433 (25 December 2026), one run for each bench and corner, and the model rows from `signoff sim signoff/coiboot.toml model --corner CORNER` on this tree, whose pedestal deck loads the comparator's output as coiboot does. "extracted" means the sampler extracted from its layout with the other blocks on the schematic.
 
 | row | figure | limit | worst corner | from | status |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Figures are the worst over the corners that each row names (tt 1.8 V 27 C, ss_co
 | cmp_resolve, 40 seeds | 7.32 ns | at most 20 ns | ss_cold | schematic | met |
 | cmp_noise, .noise estimate | 0.306 mV rms | at most 0.6 mV | ff_hot | schematic | met |
 | power | 29.1 uW | at most 250 uW | tt | extracted | met |
-| model_sndr, -1 dBFS near Nyquist, worst of nominal and 10 seeds | 58.81 dB (59.47 at tt, 59.79 at ss_cold) | at least 55 dB (58 stretch) | ff_hot | model | met, stretch met |
+| model_sndr, -1 dBFS near Nyquist, worst of nominal and 10 seeds | 58.81 dB (59.46 at tt, 59.79 at ss_cold) | at least 55 dB (58 stretch) | ff_hot | model | met, stretch met |
 | model_agreement, eight DC inputs | 0 LSB | at most 1 LSB | every corner | model | met |
 | logic_bench | 0 failures in 3092 conversions | 0 | once | logic | met |
 | logic_reset | 0 unknown outputs | 0 | once | logic | met |

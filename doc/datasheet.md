@@ -61,7 +61,7 @@ Reset and en low hold the converter in the s = 15 state, so the boot capacitor c
 
 ## Performance
 
-Each figure is the worst over the corners that its row names. "Extracted" means the sampler extracted from its layout with the other blocks as schematics, "schematic" that every block is a schematic, and "model" that it comes from coiboot_model fitted at that corner. The figures come from the clean-clone CI run of commit a9c3433 on 25 December 2026 (`signoff run signoff/coiboot.toml`).
+Each figure is the worst over the corners that its row names. "Extracted" means the sampler extracted from its layout with the other blocks as schematics, "schematic" that every block is a schematic, and "model" that it comes from coiboot_model fitted at that corner. The figures come from the clean-clone CI run of commit a9c3433 on 25 December 2026 (`signoff run signoff/coiboot.toml`), and the model rows and the offset terms below from `signoff sim signoff/coiboot.toml model --corner CORNER` on this tree.
 
 | row | figure | limit | worst corner | from |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ Each figure is the worst over the corners that its row names. "Extracted" means 
 | decision time, 0.7 mV beyond offset, 40 seeds | 7.32 ns | at most 20 ns | ss_cold | schematic |
 | comparator noise, .noise estimate | 0.306 mV rms (0.231 tt, 0.189 ss_cold) | at most 0.6 mV | ff_hot | schematic |
 | power, vdda and vref, logic excluded | 29.09 uW | at most 250 uW | tt | extracted |
-| SNDR near Nyquist, -1 dBFS, worst of nominal and 10 seeds | 58.81 dB (59.47 tt, 59.79 ss_cold) | at least 55 dB, stretch 58 dB | ff_hot | model |
+| SNDR near Nyquist, -1 dBFS, worst of nominal and 10 seeds | 58.81 dB (59.46 tt, 59.79 ss_cold) | at least 55 dB, stretch 58 dB | ff_hot | model |
 | model against transistor codes, eight DC inputs, worst and mean | 0 LSB, 0.000 LSB | at most 1 LSB, within 0.25 LSB | every corner | model and extracted |
 | logic bench failures | 0 of 3092 conversions | 0 | once | logic |
 | unknown outputs after reset | 0 | 0 | once | logic |
@@ -90,11 +90,11 @@ The converter has no trim. With no mismatch, each of the eight DC inputs convert
 
 | corner | top minus reference top after the switches open | comparator threshold as loaded |
 |---|---|---|
-| tt | -0.105 mV | +0.017 mV |
+| tt | -0.108 mV | +0.017 mV |
 | ss_cold | -0.089 mV | +0.021 mV |
 | ff_hot | -0.093 mV | +0.023 mV |
 
-Both terms read as an input about 0.12 mV (0.08 LSB) higher than it is, at every corner. The reference array's bottoms return to vssa through 40 ohm, which matches the path behind the main array's bottoms as the top switches open. With them grounded outright the converter read -0.125, +0.125 and -0.625 LSB on average at the three corners. With mismatch, the comparator's own offset dominates.
+Added as the model adds them, the two terms read as an input about 0.12 mV (0.08 LSB) higher than it is, at every corner. That figure is arithmetic on the fit, not a separate simulation. The reference array's bottoms return to vssa through 40 ohm, which matches the path behind the main array's bottoms as the top switches open. With them grounded outright the converter read -0.125, +0.125 and -0.625 LSB on average at the three corners. With mismatch, the comparator's own offset dominates.
 
 ## Comparator offset
 
@@ -118,7 +118,7 @@ The model's spectrum at -1 dBFS near Nyquist, 16384 codes of the nominal convert
 
 ![model spectrum](model_spectrum.png)
 
-The model's DNL and INL from a ramp of 65536 conversions, 64 a code on average, with seed 7's capacitor mismatch and offset at tt (`make model-records`). The nominal converter, with the comparator's noise but no mismatch, gives 0.203 LSB of DNL and 0.193 LSB of INL over the same ramp, which is what noise alone leaves on a record of this length. The curves were made on this tree on 25 December 2026.
+The model's DNL and INL from a ramp of 65536 conversions, 64 a code on average, with seed 7's capacitor mismatch and offset at tt (`make model-records`). The nominal converter, with the comparator's noise but no mismatch, gives 0.219 LSB of DNL and 0.193 LSB of INL over the same ramp, which is what noise alone leaves on a record of this length. The curves were made on this tree on 25 December 2026.
 
 ![model DNL and INL](model_linearity.png)
 

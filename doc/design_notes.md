@@ -199,8 +199,9 @@ The crossings are `--corner ss_cold --at temp=110` and `--corner ff_hot --at vdd
 - **dc8 at ff_hot missed with the first version of the new switch.** With both halves driven straight from trk_e and its inverter, as before, `signoff sim signoff/coiboot.toml dc8 --corner ff_hot` read 2.37 LSB, every code 1.0 to 1.2 LSB lower than the first cut, which reads 1.17 LSB in the same working tree. In a hand deck of the first conversion, top stood 2.27 mV above the reference array's top just before the fingers opened, against 0.64 mV with the first cut. The pfet, now ten times its old gate area, opened last, and trk_e fell in about 0.5 ns under twice its old load. The charge that the last device to open leaves on top divides differently in the two arrays, because this array's bottoms reach vin through the fingers and 50 ohm while the reference array's bottoms are grounded.
 - **Fix.** The pfet now opens one inverter ahead of the nfet, so its charge returns to vcm through the nfet, and the nfet's gate falls in about 0.1 ns through a 12 um pull-down. The same hand deck then reads 0.69 mV. With 2 um it read 1.14 mV, with 6 um 0.84 mV, and with 0.5 um at L 0.5 4.98 mV. dc8 then reads 1.23 LSB at ff_hot and 0.70 LSB at tt, the figure that the design notes record for the first cut at tt.
 
-- **The reference array kept a different share of the opening charge (mended).** The converter still read -0.125, +0.125 and -0.625 LSB on average over the eight DC inputs at tt, ss_cold and ff_hot (worst 0.633, 0.633 and 1.167 LSB). Probes of top minus cmp_ref showed that the whole offset is set within 1 ns of the two top switches opening: +0.24, -0.19 and +0.92 mV, equal to the offset fitted over the trials to within 0.01 mV. The fingers, the p-well, the drivers and the leakage at 110 C add at most 0.02 mV later in the conversion, and the comparator's threshold as loaded stays within 0.1 mV. The main array's bottoms reach ground through the fingers and the 50 ohm source while the channel still conducts, the reference array's were grounded outright, so the two tops kept different shares of the switch charge. The reference array's bottoms now return to vssa through a res_generic_po of w 2 and l 1.6 (41, 46 and 38 ohm at tt, ss_cold and ff_hot), a value taken from a sweep in which the three corners land within 0.02 mV of each other. Top then sits 0.09 to 0.13 mV under cmp_ref at every corner and input, and the model bench's transistor run reads every one of the eight codes as an ideal quantizer would (mean 0.000 LSB, worst 0.367 LSB) at all three corners.
-- **Cost of the resistor.** It slows the recovery of vcm after a track starts by about 0.06 ns, which costs tracking_top 4 uV at ss_cold (0.627 to 0.631 mV, `signoff sim signoff/coiboot.toml tracking --corner ss_cold`). A wider top switch (lvt W 66 or 72) gained 0.4 uV back and was not kept. A bypass across the resistor while sample is high removed the cost with an ideal switch, but sample leads trk_e by only 0.24 to 0.32 ns, so a transistor bypass was still on as the switches opened and put the offset back to 0.61 mV at ff_hot. 20 ohm halves the tracking cost but spreads the offset from -0.16 to +0.13 mV over the corners.
+- **The reference array kept a different share of the opening charge (mended).** The converter still read -0.125, +0.125 and -0.625 LSB on average over the eight DC inputs at tt, ss_cold and ff_hot (worst 0.633, 0.633 and 1.167 LSB). Probes of top minus cmp_ref (a copy of the model's eight-input deck with top, cmp_ref, vcm and the phases saved, run through `signoff sim` at each corner) showed that the whole offset is set within 1 ns of the two top switches opening: +0.24, -0.19 and +0.92 mV, equal to the offset fitted over the trials to within 0.01 mV. The fingers, the p-well, the drivers and the leakage at 110 C add at most 0.02 mV later in the conversion, and the comparator's threshold as loaded stays within 0.1 mV. The main array's bottoms reach ground through the fingers and the 50 ohm source while the channel still conducts, the reference array's were grounded outright, so the two tops kept different shares of the switch charge. The reference array's bottoms now return to vssa through a res_generic_po of w 2 and l 1.6 (41, 46 and 38 ohm at tt, ss_cold and ff_hot), a value taken from a sweep of the resistor in hand decks of the first conversion's opening at vin 0.65 V, in which the three corners land within 0.02 mV of each other. Top then sits 0.09 to 0.13 mV under cmp_ref at every corner and input, and the model bench's transistor run reads every one of the eight codes as an ideal quantizer would (mean 0.000 LSB, worst 0.367 LSB) at all three corners.
+- **Cost of the resistor.** It slows the recovery of vcm after a track starts by about 0.06 ns, which costs tracking_top 4 uV at ss_cold (0.627 to 0.631 mV, `signoff sim signoff/coiboot.toml tracking --corner ss_cold`). A wider top switch (lvt W 66 or 72) gained 0.4 uV back and was not kept. A bypass across the resistor while sample is high removed the cost with an ideal switch, but sample leads trk_e by only 0.24 to 0.32 ns, so a transistor bypass was still on as the switches opened and put the offset back to 0.61 mV at ff_hot. 20 ohm halves the tracking cost but spreads the offset from -0.16 to +0.13 mV over the corners (the same hand decks).
+- **The resistor is written out in every bench that loads a reference array.** cdac, top_leak, cmp_speed, cmp_noise and the array fit each carry the xreplica line and its res_generic_po beside it, as coiboot_analog does, because the stress walk reads coiboot_analog's own instances and takes no subcircuit of the project's between them and the leaves. A change of the resistor must be made in all of them.
 
 ### Stress at ss_cold
 
@@ -327,14 +328,14 @@ The bench `model` fits these from the blocks at the corner that signoff gives, a
 | unit_sigma, offset_sigma | `model/mismatch_fit.sp` | kit mismatch on: 200 unit MIMs read by an AC current, and 40 comparators on a 2 mV staircase about vcm (the bin's 2 mV squared over 12 is taken off the variance) |
 | aperture_ns, and the codes to agree with | `benches/dc8.sp` | the eight DC inputs on the transistors, the extracted sampler included; the sampling instant is trk_e's falling edge read from their waveform |
 
-The fit at each corner (the model bench in the clean-clone CI run of a9c3433, with the reference array's 40 ohm) gives:
+The fit at each corner (`signoff sim signoff/coiboot.toml model --corner CORNER`, this tree, with the reference array's 40 ohm) gives:
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | w9 | 0.4793 | 0.4815 | 0.4766 |
 | w0 | 0.000939 | 0.000943 | 0.000935 |
 | array with top parasitic (pF) | 6.19 | 7.67 | 4.96 |
-| pedestal, top minus reference top (mV) | -0.105 | -0.089 | -0.093 |
+| pedestal, top minus reference top (mV) | -0.108 | -0.089 | -0.093 |
 | tau0 (ns) | 0.475 | 0.606 | 0.389 |
 | tau1 (ps/V), tau2 (ps/V2) | -4.6, -2.1 | -24.5, 13.9 | 8.4, -8.8 |
 | unit sigma (%) | 0.293 | 0.277 | 0.311 |
@@ -344,8 +345,8 @@ The fit at each corner (the model bench in the clean-clone CI run of a9c3433, wi
 | decision time at 0.7 mV (ns) | 3.97 | 6.94 | 2.57 |
 | regeneration time constant (ns) | 0.070 | 0.101 | 0.008 |
 | sampling instant after the edge (ns) | 1.75 | 1.76 | 1.75 |
-| SNDR, nominal (dB) | 59.78 | 60.11 | 59.22 |
-| SNDR, worst of 10 seeds (dB) | 59.47 (seed 7) | 59.79 (seed 5) | 58.81 (seed 9) |
+| SNDR, nominal (dB) | 59.74 | 60.10 | 59.22 |
+| SNDR, worst of 10 seeds (dB) | 59.46 (seed 7) | 59.79 (seed 5) | 58.81 (seed 9) |
 
 The weights sum to 0.959 at tt, so the top plate's parasitic takes 4.1 % of every step. The drift between the two arrays is under 1 uV over a conversion at every corner. At ff_hot the decision time moves by only 21 ps between 0.7 and 7 mV of overdrive, so the fitted time constant is small, and every decision of a near-Nyquist record is made well inside its half cycle at every corner.
 
@@ -361,12 +362,12 @@ The budget in the architecture adds quantization 0.42 mV, comparator noise 0.25 
 
 ### Long records
 
-`make model-records` fits the model at tt and runs two records from its parameters with `model/long.tcl`: a 16384-code sine at -1 dBFS and 7663 cycles (the 1024-code record's relative frequency), and a 65536-conversion ramp from -0.01 to 1.51 V, 64 conversions a code, whose histogram gives DNL and INL over every code with the end codes left out. Results of the run of 25 December 2026 on this tree, with the reference array's 40 ohm:
+`make model-records` fits the model at tt and runs two records from its parameters with `model/long.tcl`: a 16384-code sine at -1 dBFS and 7663 cycles (the 1024-code record's relative frequency), and a 65536-conversion ramp from -0.01 to 1.51 V, 64 conversions a code, whose histogram gives DNL and INL over every code with the end codes left out. Results of the run of 25 December 2026 on this tree, from the fit at tt above:
 
 | record | SNDR (dB) | SFDR (dB) | DNL max (LSB) | INL max (LSB) | missing codes |
 |---|---|---|---|---|---|
-| nominal | 59.70 | 84.95 | 0.203 | 0.193 | 0 |
-| seed 7 (worst of the ten at tt) | 59.64 | 81.54 | 0.235 | 0.211 | 0 |
+| nominal | 59.70 | 85.07 | 0.219 | 0.193 | 0 |
+| seed 7 (worst of the ten at tt) | 59.63 | 81.58 | 0.235 | 0.211 | 0 |
 
 Both records are above the 55 dB of the model's SNDR row and neither misses a code. The nominal DNL is what the comparator's 0.23 mV of noise leaves on a record of 64 conversions a code.
 
@@ -386,7 +387,7 @@ Mean model code minus transistor code, in LSB, on that circuit (every differing 
 
 The sixteen levels at ss_cold and ff_hot ran before phase_gen's inputs were driven by buf_1 cells. At tt they ran on both, with the same transistor codes.
 
-With the reference array's 40 ohm (Capacitor array, second cut, Converter offset) the same deck reads -0.105, -0.089 and -0.093 mV, and the model bench gives code_diff_lsb 0 and code_mean_diff_lsb 0.000 at every corner (`signoff sim signoff/coiboot.toml model --corner CORNER`). The sixteen levels were not run again on that circuit.
+With the reference array's 40 ohm (Capacitor array, second cut, Converter offset) the same deck reads -0.108, -0.089 and -0.093 mV, and the model bench gives code_diff_lsb 0 and code_mean_diff_lsb 0.000 at every corner (`signoff sim signoff/coiboot.toml model --corner CORNER`). The sixteen levels were not run again on that circuit.
 
 Before the resistor, the model still read about 0.1 LSB high at ff_hot. A converter run of two conversions at ff_hot showed top minus the reference top at each decision within 0.02 mV of the fitted pedestal, and one decision taken at -0.01 mV resolved as top high, where the comparator fit put the threshold at +0.064 mV. That remainder is the comparator's threshold in the converter, about 0.1 mV below the cmp_speed search, which is near the solver's own scatter (the pedestal reads 0.05 mV lower with device bypass on, and differs by up to 0.03 mV from sample to sample).
 
